@@ -10,7 +10,7 @@ CONFIG     := signoff/tavboost.toml
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS   := $(patsubst xschem/%.sch,build/netlist/%.spice,$(SCHEMATICS))
 
-.PHONY: all netlists stage check test signoff clean
+.PHONY: all netlists stage check test signoff sweep clean
 
 all: netlists stage
 
@@ -26,6 +26,34 @@ build/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' \
 	    -o $(abspath $(@D)) -N $(@F) $< >$@.log 2>&1 || { cat $@.log; exit 1; }
 	@grep -q '^\.subckt $*' $@ || { echo "$@: no subcircuit $*"; exit 1; }
+
+# -----------------------------------------------------------------------------
+# Stage at typical
+# -----------------------------------------------------------------------------
+
+stage: netlists
+	signoff sim $(CONFIG) step --corner tt
+
+# -----------------------------------------------------------------------------
+# Boost-width sweep at typical, recorded in doc/boost_sweep.csv
+# -----------------------------------------------------------------------------
+
+sweep: netlists
+	$(PYTHON) benches/boost_sweep.py
+
+# -----------------------------------------------------------------------------
+# Checks
+# -----------------------------------------------------------------------------
+# signoff run ends SIGNOFF OPEN (exit 0) while signoff/pending lists what
+# is not met yet.
+
+check: netlists test signoff
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+signoff: netlists
+	signoff run $(CONFIG)
 
 # block fragments
 -include $(wildcard mk/*.mk)

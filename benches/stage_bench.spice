@@ -34,4 +34,4 @@ ccal cal_done 0 10f
 * recorded nets
 .save v(vinp) v(vinn) v(vresp) v(vresn) v(vdd) v(vdd_s) v(vrefp_s) v(vrefn_s)
 + v(vrefpa_s) v(vrefna_s) v(vcm_s) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6)
-+ v(cal_done) v(xdut.boost) i(vdd) i(vrefp) i(vrefn) i(vrefpa) i(vrefna) i(vcm)
++ i(vdd) i(vrefp) i(vrefn) i(vrefpa) i(vrefna) i(vcm)

@@ -16,8 +16,6 @@ let d3 = v(dout3)
 let d4 = v(dout4)
 let d5 = v(dout5)
 let d6 = v(dout6)
-let boost    = v(xdut.boost)
-let cal_done = v(cal_done)
 let ivdd    = i(vdd)
 let ivrefp  = i(vrefp)
 let ivrefn  = i(vrefn)
@@ -31,5 +29,5 @@ let vrefna_s = v(vrefna_s)
 let vcm_s    = v(vcm_s)
 set wr_vecnames
 set wr_singlescale
-wrdata $table vin vres vcmo vref vsupply vsupply_s d1 d2 d3 d4 d5 d6 boost cal_done ivdd ivrefp ivrefn ivrefpa ivrefna ivcm vrefp_s vrefn_s vrefpa_s vrefna_s vcm_s
+wrdata $table vin vres vcmo vref vsupply vsupply_s d1 d2 d3 d4 d5 d6 ivdd ivrefp ivrefn ivrefpa ivrefna ivcm vrefp_s vrefn_s vrefpa_s vrefna_s vcm_s
 .endc

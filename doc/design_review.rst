@@ -1,0 +1,131 @@
+.. ==========================================================================
+.. design_review.rst     failing cases found in the plan
+.. ==========================================================================
+
+Design review
+=============
+
+1 Findings
+----------
+
+The plan was reviewed before any design work by reviewers who had only the
+requirements and the plan. Each finding below is a concrete failing case that
+was worked through the plan, with the fix that the design now carries and the
+run that covers it. No limit was eased for any of them. The table lists the
+findings in order (severity: blocking means a specification row fails as
+planned, margin means a row holds only without its reserve).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 34 9 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The ladder draws 34 to 125 uA through the 20 ohm DAC references, so
+       the DAC applies 795 mV and a code of 3 is off by 0.26 to 0.94% FS.
+     - blocking
+     - The ladder has its own pins vrefp_adc and vrefn_adc. Its tap shift of
+       2 to 3 mV is carried in the comparator offset.
+     - step and stair at every corner
+   * - R2
+     - A 937.5 kHz full-scale sine moves 4.7 mV/ns, and the real sampling
+       instant lies 0.25 to 0.35 ns after the pin edge, which alone is 0.3 to
+       0.4% FS.
+     - blocking
+     - One aperture delay in 0 to 2 ns is fitted for the whole record and
+       printed. Everything else stays in the error.
+     - sine, and the aperture test of the residue measurement
+   * - R3
+     - With CL/Cc of 2.5 and 96 uA in the second stage, the output slews at
+       (I2 - I_tail/2)/CL, so the boosted case is slower than the nominal one.
+     - blocking
+     - I2 >= (I_tail,boost/2)(1 + CL/Cc) in the slew state. The model takes
+       each state's slew rate from a transistor run.
+     - speedup, model bench (not built yet)
+   * - R4
+     - Boosting the tail and folding sources alone leaves 20 uA of
+       common-mode surplus per side or starves the slewing side's cascode.
+     - blocking
+     - Tail, folding sources and bottom sinks scale by one factor from one
+       switched reference.
+     - cmloop, cm_excursion_mv of step
+   * - R5
+     - A pulse cell driven by a sharp edge runs about 12% faster than the
+       replica cells driven by starved ramps, so the pulse is 9.5% short.
+     - margin
+     - The pulse ends at tap k of the replica chain itself, every tap
+       loaded alike.
+     - calib at every corner and over 10 mismatch samples
+   * - R6
+     - A transmission gate passing 0.9 V at ss_cold and 1.7 V has both
+       devices near or below threshold.
+     - blocking
+     - Every switch between 0.6 and 1.2 V is bootstrapped or is shown by an
+       on-resistance sweep at ss_cold to meet its budget.
+     - switch at every corner, with the project's own bound
+   * - R7
+     - Without an output reset the amplifier carries the previous residue
+       into the next amplify phase, and a -0.8 V then +0.8 V pair needs
+       48 ns.
+     - blocking
+     - The outputs are shorted together in phi1. The step bench converts
+       -FS then +FS.
+     - step at every corner
+   * - R8
+     - Raising the tail 50% and the second stage 60% moves p2/wc by 1.61
+       between states, more than the phase-margin window spans.
+     - margin
+     - Slew state 55 deg or more at ff_cold, r1*r2 at most 1.4, Rz at least
+       1/gm2 at nominal current.
+     - loop at every corner
+   * - R9
+     - A bias that just meets the residue row leaves nothing for the
+       extracted layout: 3% more settling time constant gives 0.17% FS.
+     - margin
+     - The schematic reaches 0.10% FS or less at ss_hot and settles by
+       40 ns. The error split is computed at the 74 dB floor.
+     - step at ss_hot, then extracted once drawn (not drawn yet)
+   * - R10
+     - The search ends one step short, and a part calibrated at -40 C and
+       run at 85 C is 18% short.
+     - margin
+     - A nearest-code final step, and tracking by one code after cal_done.
+     - calib, and the crossing run (not built yet)
+   * - R11
+     - A slow-ramp offset bench takes 126 to 252 CPU minutes for 20 samples.
+     - blocking
+     - Bisection of each trip point with alterparam and reset, 8 decisions
+       a comparator.
+     - CPU time of each landing
+   * - R12
+     - kT/C at the residue is 0.025% FS rms at 85 C, so the 0.05% agreement
+       limit is only two sigma of a noise the transient does not have.
+     - margin
+     - The agreement step runs without kT/C, mismatch and offset. The SNDR
+       run keeps them.
+     - model bench (not built yet)
+   * - S1
+     - The phi1 output short leaves the first-stage outputs free, so each
+       Miller capacitor keeps the previous residue (ro1 decays it over about
+       350 ns) and the next slew doubles to about 16 ns. Amplifier offset
+       also integrates on these nodes during phi1.
+     - blocking
+     - The first-stage outputs are shorted together in phi1 as well, so both
+       ends of each Miller capacitor are equalised.
+     - step and speedup at every corner
+   * - S2
+     - If a reset drew the mismatch anew, each offset figure would mix up to
+       eight circuits, and a 45 mV comparator could be reported under 25 mV.
+     - blocking
+     - The offset bench repeats decisions at the found trip points after the
+       search and counts those that change, which must be none.
+     - offset_repeat row over 20 samples at every corner
+
+The smaller corrections of the review are carried in the budgets: the SNDR
+record is 409 cycles in 4096 samples (998.5 kHz), the averaged boost power is
+0.7 mW for a total of 5.4 mW, the trim step is 3.2%, and the CMFB has a
+refresh-to-hold capacitor ratio of 0.4 or more.
