@@ -1,0 +1,172 @@
+# ==========================================================================
+# tavboost_model.py     behavioural model of the MDAC stage
+# ==========================================================================
+import math
+from dataclasses import dataclass, field, replace
+
+import numpy as np
+
+BOLTZMANN = 1.380649e-23
+FULL_SCALE = 1.6
+THRESHOLDS = np.array([-5, -3, -1, 1, 3, 5]) / 8.0
+
+
+# --------------------------------------------------------------------------
+# parameters
+# --------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class BoostState:
+    """Amplifier in one bias state, seen from the closed loop."""
+    gain: float             # open-loop DC gain, V/V
+    crossover_hz: float     # loop crossover at the stage's feedback factor
+    phase_margin_deg: float
+    slew_v_per_s: float     # differential output slew rate, from a transistor run
+
+    def poles(self, beta):
+        """Dominant and second pole (rad/s) of a two-pole amplifier with this crossover and margin."""
+        crossover = 2 * math.pi * self.crossover_hz
+        second = crossover / math.tan(math.radians(90.0 - self.phase_margin_deg))
+        dominant = crossover * math.sqrt(1 + (crossover / second) ** 2) / (beta * self.gain)
+        return dominant, second
+
+
+@dataclass(frozen=True)
+class Stage:
+    slew: BoostState
+    settle: BoostState
+    boost_width_s: float
+    beta: float = 0.22
+    amplify_s: float = 44.9e-9
+    start_delay_s: float = 0.5e-9
+    vref: float = 0.8
+    unit_c: float = 250e-15
+    temperature_c: float = 27.0
+    gain_ratios: tuple = (4.0, (0.5,) * 6)
+    step_s: float = 10e-12
+
+
+@dataclass
+class Impairments:
+    """Random parts of one die: capacitor ratios, comparator offsets, kT/C."""
+    half_sigma: float = 0.0
+    offset_sigma_v: float = 0.0
+    ktc: bool = False
+    seed: int = 1
+    gain: float = field(default=None)
+    weights: np.ndarray = field(default=None)
+    offsets: np.ndarray = field(default=None)
+
+    def draw(self, stage):
+        random = np.random.default_rng(self.seed)
+        # eight halves per side: two feedback halves then six DAC halves
+        halves = 1 + self.half_sigma * random.standard_normal((2, 8))
+        feedback = halves[:, 0] + halves[:, 1]
+        self.gain = float(np.mean(halves.sum(axis=1) / feedback))
+        self.weights = np.mean(halves[:, 2:] / feedback[:, None], axis=0)
+        self.offsets = self.offset_sigma_v * random.standard_normal(6)
+        return random
+
+
+# --------------------------------------------------------------------------
+# conversion
+# --------------------------------------------------------------------------
+
+def decisions(vin, vref, offsets=None):
+    """Thermometer bits of the six comparators, one row a sample."""
+    vin = np.atleast_1d(vin)
+    thresholds = THRESHOLDS * vref + (0 if offsets is None else offsets)
+    return (vin[:, None] > thresholds[None, :]).astype(int)
+
+
+def ideal_residue(vin, bits, vref, gain=4.0, weights=(0.5,) * 6):
+    return gain * np.atleast_1d(vin) - (2 * bits - 1) @ np.asarray(weights) * vref
+
+
+def settle(stage, target):
+    """Residue at the end of amplify for each target, by a slew-limited two-pole loop.
+
+    The first stage integrates toward A0 times the loop error with its rate
+    limited to the slew rate; the second pole follows it. The bias state
+    changes from slew to settle when the boost pulse ends.
+    """
+    target = np.atleast_1d(np.asarray(target, dtype=float))
+    first = np.zeros_like(target)
+    output = np.zeros_like(target)
+    steps = int(round((stage.amplify_s - stage.start_delay_s) / stage.step_s))
+    states = {}
+    for name in ("slew", "settle"):
+        state = getattr(stage, name)
+        dominant, second = state.poles(stage.beta)
+        states[name] = (state.gain, dominant, second, state.slew_v_per_s)
+    for index in range(steps):
+        time = index * stage.step_s
+        gain, dominant, second, slew = states["slew" if time < stage.boost_width_s else "settle"]
+        error = stage.beta * (target - output)
+        rate = np.clip(dominant * (gain * error - first), -slew, slew)
+        first = first + rate * stage.step_s
+        # exact update of the second pole, stable for any step
+        output = first + (output - first) * math.exp(-second * stage.step_s)
+    return output
+
+
+def convert(stage, vin, impairments=None):
+    """Residues, decisions and the ideal residues of the drawn ratios."""
+    vin = np.atleast_1d(np.asarray(vin, dtype=float))
+    gain, weights = stage.gain_ratios
+    offsets = None
+    sampled = vin
+    if impairments is not None:
+        random = impairments.draw(stage)
+        gain, weights, offsets = impairments.gain, impairments.weights, impairments.offsets
+        if impairments.ktc:
+            kelvin = stage.temperature_c + 273.15
+            sigma = math.sqrt(2 * BOLTZMANN * kelvin / (4 * stage.unit_c))
+            sampled = vin + sigma * random.standard_normal(vin.shape)
+    bits = decisions(sampled, stage.vref, offsets)
+    actual = ideal_residue(sampled, bits, stage.vref, gain, weights)
+    residue = settle(stage, actual)
+    drawn = ideal_residue(vin, bits, stage.vref, *stage.gain_ratios)
+    return residue, bits, drawn
+
+
+def residue_error_pct(stage, vin):
+    residue, _, drawn = convert(stage, vin)
+    return 100 * np.abs(residue - drawn) / FULL_SCALE
+
+
+# --------------------------------------------------------------------------
+# converter with an ideal back end
+# --------------------------------------------------------------------------
+
+def back_end(residue, vref, bits_back=8):
+    """Ideal quantiser over the residue range of +-vref."""
+    step = 2 * vref / 2 ** bits_back
+    codes = np.clip(np.floor(residue / step), -2 ** (bits_back - 1), 2 ** (bits_back - 1) - 1)
+    return (codes + 0.5) * step
+
+
+def digitise(stage, vin, impairments=None, bits_back=8):
+    """Input estimate after digital correction with the drawn weights."""
+    residue, bits, _ = convert(stage, vin, impairments)
+    gain, weights = stage.gain_ratios
+    coarse = (2 * bits - 1) @ np.asarray(weights) * stage.vref
+    return (back_end(residue, stage.vref, bits_back) + coarse) / gain
+
+
+def sndr_db(samples, signal_bin):
+    spectrum = np.abs(np.fft.rfft(samples - np.mean(samples))) ** 2
+    signal = spectrum[signal_bin]
+    rest = np.sum(spectrum[1:]) - signal
+    return 10 * math.log10(signal / rest)
+
+
+def sine_sndr(stage, impairments, count=4096, cycles=409, amplitude=0.713, bits_back=8):
+    """SNDR of a coherent sine, 409 cycles in 4096 samples (998.5 kHz at 10 MS/s)."""
+    phase = 2 * math.pi * cycles * np.arange(count) / count
+    vin = amplitude * np.sin(phase + 0.3)
+    return sndr_db(digitise(stage, vin, impairments, bits_back), cycles)
+
+
+def with_width(stage, width_s):
+    return replace(stage, boost_width_s=width_s)
