@@ -1,0 +1,55 @@
+openloop: open-loop gain of the amplifier at three output levels
+* ==========================================================================
+* openloop.sp           differential dc gain with the next stage as load
+* ==========================================================================
+.include load.spice
+.include amp_fixture.spice
+
+.param boost_level = 0
+.param hsm_level   = 1
+
+xdut vdd 0 inp inn outp outn vcm ibias vbn boost hsm phi1 phi1_b phi2 phi2_b amplifier
+
+* differential output held at v(vod) through 1 GH, inputs at 0.5 V common mode
+vod  vod 0 0
+ep   dcp 0 vol='0.5 - 0.5*(v(outp,outn) - v(vod))'
+en   dcn 0 vol='0.5 + 0.5*(v(outp,outn) - v(vod))'
+lp   dcp inp 1G
+ln   dcn inn 1G
+
+* test signal through 1 F
+vacp acp 0 dc 0 ac 0.5
+vacn acn 0 dc 0 ac 0.5 180
+cacp acp inp 1
+cacn acn inn 1
+
+* The CMFB control node holds charge only, so its operating point comes
+* from this servo. It gives the control voltage that the refresh settles
+* to, and a 1 GH inductor opens it for the ac analysis.
+ecm  dcc 0 vol='v(xdut.vcmref) + 0.5*(v(outp) + v(outn)) - v(vcm)'
+lcm  dcc xdut.ctrl 1G
+
+.control
+* settle state (boost low, hsm high), then nominal bias (hsm low), each at
+* outputs balanced, 1.3/0.5 V and 0.5/1.3 V
+foreach level 0 0.8 -0.8
+  alter vod dc = $level
+  ac lin 1 1 1
+end
+alter @vhsm[dc] = 0
+foreach level 0 0.8 -0.8
+  alter vod dc = $level
+  ac lin 1 1 1
+end
+let g1 = db((ac1.v(outp) - ac1.v(outn))/(ac1.v(inp) - ac1.v(inn)))
+let g2 = db((ac2.v(outp) - ac2.v(outn))/(ac2.v(inp) - ac2.v(inn)))
+let g3 = db((ac3.v(outp) - ac3.v(outn))/(ac3.v(inp) - ac3.v(inn)))
+let g4 = db((ac4.v(outp) - ac4.v(outn))/(ac4.v(inp) - ac4.v(inn)))
+let g5 = db((ac5.v(outp) - ac5.v(outn))/(ac5.v(inp) - ac5.v(inn)))
+let g6 = db((ac6.v(outp) - ac6.v(outn))/(ac6.v(inp) - ac6.v(inn)))
+compose gains values $&g1 $&g2 $&g3 $&g4 $&g5 $&g6
+let dc_gain_db = vecmin(gains)
+print gains
+print dc_gain_db
+.endc
+.end
