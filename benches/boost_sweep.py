@@ -15,22 +15,19 @@ ROOT = Path(__file__).resolve().parent.parent
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 WIDTHS_NS = [0, 2, 4, 6, 8, 10, 12, 15, 20, 25]
 AMPLIFY_NS = 45.0
-WORKERS = 4
+WORKERS = 3
 LEAF_CELLS = ["amplifier", "comparator", "ladder", "bootswitch", "tgate"]
 LEVELS = ["stage_core", "mdac", "dac_decode", "clock_gen", "sub_adc"]
 
-DECK = """boost_sweep: settling of a full-scale step for one boost width
-.lib {pdk}/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include {pdk}/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+DECK = """core: settling of a full-scale step for one boost width
+{models}
 {includes}
-.param vdd   = 1.8
 .param width = {width}n
-.temp 27
-.options method=gear
+.options method=gear klu
 
-* input, -FS then +FS
-vinp vinp_s 0 pwl(0 0.9 60n 0.9 61n 0.5 160n 0.5 161n 1.3)
-vinn vinn_s 0 pwl(0 0.9 60n 0.9 61n 1.3 160n 1.3 161n 0.5)
+* input, -FS then +FS once the common-mode loop has settled from power-up
+vinp vinp_s 0 pwl(0 0.9 760n 0.9 761n 0.5 860n 0.5 861n 1.3)
+vinn vinn_s 0 pwl(0 0.9 760n 0.9 761n 1.3 860n 1.3 861n 0.5)
 rinp vinp_s vinp 50
 rinn vinn_s vinn 50
 
@@ -56,32 +53,40 @@ cd6 dout6 0 10f
 
 .save v(vinp) v(vinn) v(vresp) v(vresn) v(vdd) v(vdd_s) v(vrefp_s) v(vrefn_s)
 + v(vrefpa_s) v(vrefna_s) v(vcm_s) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6)
-+ i(vdd) i(vrefp) i(vrefn) i(vrefpa) i(vrefna) i(vcm)
-.tran 0.1n 300n
++ i(vdd) i(vrefp) i(vrefn) i(vrefpa) i(vrefna) i(vcm) v(phi2_i)
+.tran 0.2n 1000n
 
 .control
 set num_threads=1
 set table = stage.dat
 run
-echo "plan period=100e-9 first=1 last=2 sample=50.1e-9 end=97.5e-9 rise=52.6e-9"
+echo "plan period=100e-9 first=8 last=9 sample=50.1e-9 end=97.5e-9 rise=52.6e-9"
+wrdata clock.dat v(phi2_i)
 .endc
 {record}
 .end
 """
 
 
-def deck_text(width_ns, boost_on):
-    includes = [f".include {ROOT}/build/netlist/{cell}.spice" for cell in LEAF_CELLS]
-    includes += [f".include {ROOT}/spice/{level}.spice" for level in LEVELS]
+def typical_models():
+    """Kit models, kit cells and the built leaf netlists, for runs outside sign-off."""
+    lines = [f".lib {PDK_ROOT}/sky130A/libs.tech/combined/sky130.lib.spice tt",
+             f".include {PDK_ROOT}/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"]
+    lines += [f".include {ROOT}/build/netlist/{cell}.spice" for cell in LEAF_CELLS]
+    return lines + [".param vdd = 1.8", ".temp 27"]
+
+
+def deck_text(width_ns, boost_on, models=None):
+    includes = [f".include {ROOT}/spice/{level}.spice" for level in LEVELS]
     includes += [f".include {ROOT}/benches/load.spice", f".include {ROOT}/benches/stage_supplies.spice"]
-    return DECK.format(pdk=PDK_ROOT, includes="\n".join(includes), width=width_ns,
+    return DECK.format(models="\n".join(models or typical_models()), includes="\n".join(includes), width=width_ns,
                        hsm="{vdd}" if boost_on else "0", boost_net="boost" if boost_on else "0",
                        record=(ROOT / "benches" / "stage_record.spice").read_text())
 
 
-def simulate(folder, width_ns, boost_on):
+def simulate(folder, width_ns, boost_on, models=None):
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "run.sp").write_text(deck_text(width_ns, boost_on))
+    (folder / "run.sp").write_text(deck_text(width_ns, boost_on, models))
     with open(folder / "run.log", "w") as log:
         code = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT).returncode
     if code != 0:

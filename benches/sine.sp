@@ -14,8 +14,8 @@ sine: 32 conversions of a full-scale sine
 vinp vinp_s 0 sin(0.9 0.4 937.5k 0 0 17)
 vinn vinn_s 0 sin(0.9 -0.4 937.5k 0 0 17)
 
-.tran 0.2n 4400n
-.options method=gear
+.tran 1n 4400n
+.options method=gear klu
 
 .control
 set table = stage.dat

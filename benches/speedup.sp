@@ -14,8 +14,8 @@ speedup: full-scale step with boost on and off
 vinp vinp_s 0 pwl(0 0.9 1160n 0.9 1161n 0.5 1260n 0.5 1261n 1.3)
 vinn vinn_s 0 pwl(0 0.9 1160n 0.9 1161n 1.3 1260n 1.3 1261n 0.5)
 
-.tran 0.2n 1400n
-.options method=gear
+.tran 1n 1400n
+.options method=gear klu
 
 .control
 set table = stage_on.dat

@@ -37,8 +37,8 @@ rphi2  phi2_s phi2 50
 vinp vinp_s 0 0.9
 vinn vinn_s 0 0.9
 
-.tran 0.2n 1500n
-.options method=gear
+.tran 1n 1500n
+.options method=gear klu
 
 .control
 set table = stage.dat
