@@ -34,6 +34,7 @@ FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
 
 def inlined(path, seen=()):
     """Deck text with its relative includes pasted in, as sign-off reads decks."""
+    seen = seen + (Path(path).resolve(),)
     lines = []
     for line in Path(path).read_text().splitlines():
         words = line.split()
@@ -41,7 +42,7 @@ def inlined(path, seen=()):
             child = (Path(path).parent / words[1].strip("\"'")).resolve()
             if child in seen:
                 raise residue.MeasurementError(f"{path}: {child} includes itself")
-            lines.append(inlined(child, seen + (child,)))
+            lines.append(inlined(child, seen))
         else:
             lines.append(line)
     return "\n".join(lines)
