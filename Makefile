@@ -31,7 +31,7 @@ build/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
 # Stage at typical
 # -----------------------------------------------------------------------------
 
-stage: netlists
+stage: netlists cosim
 	signoff sim $(CONFIG) step --corner tt
 
 # -----------------------------------------------------------------------------
@@ -47,12 +47,12 @@ sweep: netlists
 # signoff run ends SIGNOFF OPEN (exit 0) while signoff/pending lists what
 # is not met yet.
 
-check: netlists test signoff
+check: netlists cosim test signoff
 
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists
+signoff: netlists cosim
 	signoff run $(CONFIG)
 
 # block fragments
