@@ -98,8 +98,9 @@ planned, margin means a row holds only without its reserve).
    * - R11
      - A slow-ramp offset bench takes 126 to 252 CPU minutes for 20 samples.
      - blocking
-     - Bisection of each trip point with alterparam and reset, 8 decisions
-       a comparator.
+     - Bisection of each trip point inside one run, 8 decisions a
+       comparator. The input is stepped with alter, because a reset re-expands
+       every kit device and cost 100 to 140 s a run.
      - CPU time of each landing
    * - R12
      - kT/C at the residue is 0.025% FS rms at 85 C, so the 0.05% agreement
@@ -121,8 +122,9 @@ planned, margin means a row holds only without its reserve).
      - If a reset drew the mismatch anew, each offset figure would mix up to
        eight circuits, and a 45 mV comparator could be reported under 25 mV.
      - blocking
-     - The offset bench repeats decisions at the found trip points after the
-       search and counts those that change, which must be none.
+     - The offset search steps the input with alter, which keeps the drawn
+       devices, and never resets. After one reset it repeats the last two
+       decisions and counts those that change, which must be none.
      - offset_repeat row over 20 samples at every corner
 
 The smaller corrections of the review are carried in the budgets: the SNDR
