@@ -42,6 +42,17 @@ and its fix, in the order it was met.
    in the ninth and tenth periods, as the stage benches convert after
    calibration.
 
+1.5 Sampling lag of the top-plate switch
+   The first sine run at tt (sine bench, schematic) missed the conversion
+   row at 0.78% FS, with an error that followed the slope of the input and
+   a fitted aperture delay pinned at 0 ns. While the bottom plates track the
+   input, 1.1 pF of sampling capacitance draws its tracking current through
+   the top-plate reset switch, so the top plate sits I R above vrefn when it
+   opens and the stage samples the input as it was R C earlier. At W = 2 um
+   that lag was about 0.7 ns, ahead of the pin edge, where no delay in the
+   fitted range can follow it. The switch is now 16 um wide (about 90 ohm)
+   and the lag is near 0.1 ns, less than the clock delay that follows it.
+
 2 Amplifier
 -----------
 

@@ -47,7 +47,7 @@ xml5p    bd5p plp5 vrefn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=
 xml6p    bd6p plp6 vrefn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * top-plate reset, opens first
-xmrp     sump phi1 vrefn vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ vgs 1.3 V at every corner
+xmrp     sump phi1 vrefn vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74   $ 90 ohm, so the tracking current of 1.1 pF lags the sample by 0.1 ns only
 
 * wire loads and bottom-plate parasitics until drawn
 cwsp   sump vss 20f
@@ -96,7 +96,7 @@ xml5n    bd5n pln5 vrefn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=
 xml6n    bd6n pln6 vrefn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * top-plate reset, opens first
-xmrn     sumn phi1 vrefn vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ vgs 1.3 V at every corner
+xmrn     sumn phi1 vrefn vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74   $ 90 ohm, so the tracking current of 1.1 pF lags the sample by 0.1 ns only
 
 * wire loads and bottom-plate parasitics until drawn
 cwsn   sumn vss 20f
