@@ -17,11 +17,12 @@ all: netlists stage
 # -----------------------------------------------------------------------------
 # Netlists
 # -----------------------------------------------------------------------------
-# xschem exits 1 without a netlist when HOME has no .xschem folder.
+# xschem exits 1 without a netlist when HOME has no .xschem folder. Every
+# netlist depends on every schematic, because a level holds its children.
 
 netlists: $(NETLISTS)
 
-build/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
+build/netlist/%.spice: xschem/%.sch $(SCHEMATICS) $(wildcard xschem/*.sym)
 	@mkdir -p $(@D) $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' \
 	    -o $(abspath $(@D)) -N $(@F) $< >$@.log 2>&1 || { cat $@.log; exit 1; }

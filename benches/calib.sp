@@ -5,7 +5,7 @@ calib: boost pulse width after start-up calibration
 .include ../spice/boost_timer.spice
 
 * target fraction of phi2, k/N of the chain; the node carries it to the data file
-.param f = 0.125
+.param f = 0.25
 vfraction fraction 0 {f}
 
 * --------------------------------------------------------------------------

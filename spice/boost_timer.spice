@@ -16,7 +16,7 @@ xdecap  vdd vbp vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=20 ad=8.7 as=8.7 pd=60.58
 cwvbp   vbp vss 10f
 
 * --------------------------------------------------------------------------
-* chain, N = 8 cells, tap k = 1 ends the boost pulse
+* chain, N = 8 cells, tap k = 2 ends the boost pulse
 * --------------------------------------------------------------------------
 * Cells up to N/2 run on trim, the rest on trim_probe, and k must stay at or
 * below N/2. A dummy cell after the last loads tap N like every other tap.
@@ -60,7 +60,7 @@ cwtail  tail  vss 2f
 * boost pulse and phase check
 * --------------------------------------------------------------------------
 * boost is high from phi2 rising until the edge reaches tap k
-xboost  arrive1 phi2 hsm vss vss vdd vdd boost sky130_fd_sc_hd__and3b_2
+xboost  arrive2 phi2 hsm vss vss vdd vdd boost sky130_fd_sc_hd__and3b_2
 xcheck  vdd vss arrive8 phi2 phi2_b early phase_detector
 cwboost boost vss 10f
 cwearly early vss 10f
