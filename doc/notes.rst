@@ -102,6 +102,50 @@ and its fix, in the order it was met.
    end of the pulse kicked the differential output by a few millivolts.
    The sink bias followed the tail and source bias about 1 ns late.
 
+2.10 Sink bias a mirror stage behind the source bias
+   vbn1 is made from vbp1 through one more mirror, so it lagged by about
+   1 ns, and the unbalanced folding current pulled the output common mode
+   down about 80 mV. A 4.3 kohm resistor now feeds vbp1 to the core, so that
+   with the core gates it lags as much as vbn1.
+
+2.11 Source-switched reference legs kicked ibias
+   Switching the 30% and 20% reference legs in their sources moved ibias by
+   18 mV on each edge and disturbed every mirror for a few nanoseconds. Both
+   legs are always on and are steered between their diode and vdd.
+
+2.12 Cascode gate biases moved on boost edges
+   The switched cascode currents coupled their gate charge into a 10 uA
+   diode node, so vcp moved about 80 mV and took 5 to 7 ns to recover. The
+   diodes carry 20 uA with 1 pF of MIM decoupling on vcp and vcn, and the
+   excursion is near 10 mV.
+
+2.13 Second-stage step at the end of the pulse
+   The raise stepped the output common mode about 35 mV within 1 ns, and the
+   DAC switches (NMOS to vrefn on one side, PMOS to vrefp on the other, with
+   unequal on-resistance) turned that slope into a differential error of
+   several millivolts for about 5 ns. A 4.9 kohm resistor in the load-gate
+   line gives the raise a 3 ns rise, and an NMOS across it keeps the fall at
+   the start of the pulse fast.
+
+2.14 Amplifier-only transient missed the kick
+   With ideal switches and the DAC units on vcm the amplifier bench showed
+   no kick at the end of the pulse. It appeared only with the MOS DAC
+   switches of the MDAC, so boost candidates are judged on the stage.
+
+2.15 Stale hierarchical netlist
+   The amplifier netlist holds its child cells, but make rebuilt it only
+   when amplifier.sch changed, so benches ran an old bias cell. Every
+   netlist now depends on every schematic.
+
+2.16 Boost target fraction
+   The typical sweep after these changes (make sweep, schematic, recorded
+   in doc/boost_sweep.csv) settles the +FS step to 0.15% FS in 13.18 ns
+   with hsm low, 11.27 ns with an 8 ns pulse, 11.12 ns with 10 ns and
+   10.94 ns for every width from 12 to 25 ns. The target fraction is
+   f = 0.25 (11.25 ns), the start of that plateau, so the chain has N = 8
+   cells and the pulse ends at tap k = 2, and k/N equals f. A longer pulse
+   gains nothing and spends boost current.
+
 3 Sub-ADC and switches
 ----------------------
 
