@@ -8,12 +8,13 @@ Design review
 1 Findings
 ----------
 
-The plan was reviewed before any design work by reviewers who had only the
-requirements and the plan. Each finding below is a concrete failing case that
-was worked through the plan, with the fix that the design now carries and the
-run that covers it. No limit was eased for any of them. The table lists the
-findings in order (severity: blocking means a specification row fails as
-planned, margin means a row holds only without its reserve).
+Before any design work the plan was worked through concrete cases with only
+the requirements and the plan at hand. Each finding below is a failing case
+found that way, with the fix that the design now carries and the run that
+covers it. S1 and S2 came from a second pass over the plan. No limit was
+eased for any of them. The table lists the findings in order (severity:
+blocking means a specification row fails as planned, margin means a row
+holds only without its reserve).
 
 .. list-table::
    :header-rows: 1
