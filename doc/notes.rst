@@ -53,6 +53,24 @@ and its fix, in the order it was met.
    fitted range can follow it. The switch is now 16 um wide (about 90 ohm)
    and the lag is near 0.1 ns, less than the clock delay that follows it.
 
+1.6 A reset does not restart the co-simulation
+   The first speedup deck ran the stage with hsm high, then alterparam and
+   reset, then again with hsm low. After the reset the d_cosim instance of
+   boost_cal came back with no inputs or outputs and the run was void, and a
+   second stage with its own timer in the same run failed the same way,
+   because ngspice runs one co-simulation a process. The boost-off stage is
+   now the stage without its timer, beside the full stage in one run, since
+   hsm low gates the timer's pulse off.
+
+1.7 Stage runs over their CPU budget
+   The whole stage has about 950 transistors and one co-simulation. At one
+   corner on one thread the step bench takes about 6 minutes against its
+   3 minute budget, the stair about 9 against 6 and the sine about 25
+   against 12 (fresh-clone CI run of commit c8f3655). The timer chain and
+   the co-simulation nearly triple the time points of the stage without them, and
+   KLU cut the matrix factor time by three quarters. The whole CI run still took
+   33 minutes on 8 cores, so the budgets were not pursued further.
+
 2 Amplifier
 -----------
 

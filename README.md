@@ -28,42 +28,39 @@ calibrates that trim against the clock at start-up.
 ## 2 Results
 
 The stage gives the following figures on the schematic with estimated wire
-loads. Each comes from one `signoff sim signoff/tavboost.toml BENCH --corner CORNER`
-run of the named bench, and the worst of four corners is taken from the same runs
-at tt, ss_hot, ss_cold and ff_cold. The amplifier is not drawn yet, so no figure
-comes from an extracted layout. The SNDR and the agreement come from the model.
+loads (run: `HOME=$(mktemp -d) CI=true bash .ci/run` in a fresh clone of
+commit c8f3655, whose `signoff run signoff/tavboost.toml` took 33 minutes on
+8 cores and ended `SIGNOFF PASS`). The worst corner is taken
+over tt, ss_hot, ss_cold and ff_cold. The amplifier is not drawn yet, so no
+figure comes from an extracted layout. The SNDR and the agreement come from the
+model, with its parameters from block runs at the same corner.
 
 | Row                                    | Limit           | tt       | Worst corner      | Bench    |
 |----------------------------------------|-----------------|----------|-------------------|----------|
-| Residue error, -FS then +FS step       | <= 0.15% FS     | 0.0035   | 0.0125 (ss_hot)   | step     |
-| Residue error, sine of 32 conversions  | <= 0.15% FS     | 0.0070   | tt only           | sine     |
-| Residue error, every decision region   | <= 0.15% FS     | 0.0049   | 0.0128 (ss_hot)   | stair    |
+| Residue error, -FS then +FS step       | <= 0.15% FS     | 0.0034   | 0.0127 (ss_hot)   | step     |
+| Residue error, sine of 32 conversions  | <= 0.15% FS     | 0.0071   | tt only           | sine     |
+| Residue error, every decision region   | <= 0.15% FS     | 0.0037   | 0.0130 (ss_hot)   | stair    |
 | Decision errors                        | 0               | 0        | 0                 | stair    |
 | Open-loop DC gain                      | >= 74 dB        | 89.9     | 82.5 (ss_hot)     | openloop |
 | Phase margin, slew state               | >= 50 deg       | 78.0     | 77.0 (ff_cold)    | loop     |
 | Phase margin, settle state             | >= 50 deg       | 80.4     | 79.6 (ff_cold)    | loop     |
 | CMFB phase margin                      | >= 45 deg       | 78.9     | 77.9 (ff_cold)    | cmloop   |
-| Stage power at 10 MS/s                 | <= 10 mW        | 3.08     | tt only           | sine     |
-| Comparator offset, 20 samples          | <= 40 mV        | 11.75    | at tt             | offset   |
+| Stage power at 10 MS/s                 | <= 10 mW        | 3.14     | tt only           | sine     |
+| Comparator offset, 20 samples at tt    | <= 40 mV        | 11.75    | tt only           | offset   |
 | Boost width error after calibration    | <= 15%          | 0.75     | 1.79 (ss_cold)    | calib    |
-| Boost width error, 10 samples          | <= 15%          | 4.76     | 4.95 (ss_hot)     | calib    |
+| Boost width error, 10 samples at tt    | <= 15%          | 4.76     | tt only           | calib    |
 | Clocks to lock                         | <= 64           | 8        | 8                 | calib    |
-| Common-mode error after power-up       | <= 50 mV        | 5.6      | 22.1 (ff_cold)    | startup  |
+| Common-mode error after power-up       | <= 50 mV        | 5.8      | 22.0 (ff_cold)    | startup  |
 | Settling speed-up with boost (stretch) | >= 10%          | 15.9     | tt only           | speedup  |
 | SNDR, model, 8-bit back end            | >= 57 dB        | 60.8     | 60.7 (ss_hot)     | model    |
-| Model against transistors              | <= 0.05% FS     | 0.0024   | 0.0124 (ff_cold)  | model    |
+| Model against transistors              | <= 0.05% FS     | 0.0044   | 0.0120 (ff_cold)  | model    |
 | Logic bench failures, reset unknowns   | 0, 0            | 0, 0     | no corner         | rtl      |
-| Setup and hold slack, route violations | >= 0, >= 0, 0   | 0.19, 0.105, 0 | slow and fast Liberty | flow |
+| Setup and hold slack, route violations | >= 0, >= 0, 0   | 0.19 ns, 0.105 ns, 0 | slow and fast Liberty | flow |
 
-The calib and speedup figures were run with the final design, and the step
-figure at tt with the final amplifier and the earlier boost tap. The other figures of the whole stage (sine, stair, startup, model,
-and the step at the other corners) were run before the last change to the boost
-bias network and before the boost pulse moved from tap 1 to tap 2, and the
-amplifier rows come from its own benches after that change. The offset figure is the largest
-of 20 fixed-seed mismatch samples at tt. Power counts vdd with ibias, the four
-references and vcm. The amplifier's input-referred noise is 0.25 mV rms by a
-.noise estimate of the settle state, twice its 0.12 mV budget, and is not yet in
-the model.
+The fitted aperture delay of the sine record is 0.04 ns. Power counts vdd with
+ibias, the four references and vcm. The amplifier's input-referred noise is
+about 0.25 mV rms by a .noise estimate of the settle state, twice its 0.12 mV
+budget, and is not yet a parameter of the model.
 
 ## 3 Use
 
@@ -76,8 +73,15 @@ typical corner and records it in doc/boost_sweep.csv.
 
 The project needs `signoff`, the sign-off tool of this machine, which judges every
 row of the specification from the project's own benches (`signoff help`). Its
-last line is the verdict, and only `SIGNOFF PASS` means signed off. While rows
-stand in signoff/pending the run ends `SIGNOFF OPEN`. It also needs ngspice,
+last line is the verdict, and only `SIGNOFF PASS` means signed off. A row it
+judges that is not met yet stands in signoff/pending, and the run then ends
+`SIGNOFF OPEN`. Its one configuration today, signoff/tavboost.toml, judges the
+rows on the schematic and ends `SIGNOFF PASS` on it. The parts it cannot see
+yet, because they are not built, stand in signoff/pending too: the drawn and
+extracted amplifier on which the residue and phase-margin rows must hold, with
+its own configuration of kind analog, the crossing runs and the layout fault.
+The stage is signed off only once those are built and the run still ends
+`SIGNOFF PASS`. It also needs ngspice,
 xschem, Icarus Verilog, Yosys and OpenROAD with the SKY130 kit under $PDK_ROOT,
 as installed on the machine image, and Python 3 with the packages of
 requirements.txt.
