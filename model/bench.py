@@ -105,9 +105,7 @@ def start_delay(folder, period_start, threshold):
 
 def core_run(folder, width_s, models):
     """Whole stage but the timer, boost driven from the bench, -FS then +FS."""
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "run.sp").write_text(boost_sweep.deck_text(width_s * 1e9, True, models))
-    run_deck(folder, (folder / "run.sp").read_text())
+    run_deck(folder, boost_sweep.deck_text(width_s * 1e9, True, models))
     plan = residue.read_plan(folder / "run.log")
     table = residue.read_table(folder / "stage.dat")
     return plan, table
