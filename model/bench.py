@@ -122,8 +122,10 @@ def parameters(folder, models, width_s):
         plan, table = core_run(folder / f"core_{name}", width, models)
         start = plan["last"] * plan["period"] + plan["rise"]
         slews[name] = largest_slope(table, start, start + 20e-9)
-        supply = float(np.median(table["vsupply"]))
-        delay = start_delay(folder / f"core_{name}", plan["last"] * plan["period"], supply / 2)
+
+    # clock delay of the last run, the settle state
+    supply = float(np.median(table["vsupply"]))
+    delay = start_delay(folder / "core_settle", plan["last"] * plan["period"], supply / 2)
 
     states = {name: model.BoostState(gain=10 ** (gain / 20), crossover_hz=loop[f"ugf_{name}_mhz"] * 1e6,
                                      phase_margin_deg=loop[f"pm_{name}_deg"], slew_v_per_s=slews[name])
