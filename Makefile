@@ -45,8 +45,8 @@ sweep: netlists
 # -----------------------------------------------------------------------------
 # Checks
 # -----------------------------------------------------------------------------
-# signoff run ends SIGNOFF OPEN (exit 0) while signoff/pending lists what
-# is not met yet.
+# signoff run ends SIGNOFF OPEN (exit 0) when every row it judges that is not
+# met stands in signoff/pending.
 
 check: netlists cosim test signoff
 
