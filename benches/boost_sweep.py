@@ -16,8 +16,8 @@ PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 WIDTHS_NS = [0, 2, 4, 6, 8, 10, 12, 15, 20, 25]
 AMPLIFY_NS = 45.0
 WORKERS = 3
-LEAF_CELLS = ["amplifier", "comparator", "ladder", "bootswitch", "tgate"]
-LEVELS = ["stage_core", "mdac", "dac_decode", "clock_gen", "sub_adc"]
+LEAF_CELLS = ["amp_core", "boost_bias", "cmfb", "comparator", "ladder", "bootswitch", "tgate"]
+LEVELS = ["stage_core", "mdac", "amplifier", "dac_decode", "clock_gen", "sub_adc"]
 
 DECK = """core: settling of a full-scale step for one boost width
 {models}

@@ -2,6 +2,7 @@ loop: differential loop gain in the amplify network, both boost states
 * ==========================================================================
 * loop.sp               phase margin at the stage feedback factor
 * ==========================================================================
+.include ../spice/amplifier.spice
 .include load.spice
 .include amp_fixture.spice
 .include amp_network.spice

@@ -2,6 +2,7 @@ openloop: open-loop gain of the amplifier at three output levels
 * ==========================================================================
 * openloop.sp           differential dc gain with the next stage as load
 * ==========================================================================
+.include ../spice/amplifier.spice
 .include load.spice
 .include amp_fixture.spice
 

@@ -3,6 +3,7 @@
 * ==========================================================================
 .include stage_core.spice
 .include mdac.spice
+.include amplifier.spice
 .include dac_decode.spice
 .include clock_gen.spice
 .include sub_adc.spice

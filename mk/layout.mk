@@ -1,0 +1,18 @@
+# =============================================================================
+# layout.mk                drawn amplifier leaves in Magic
+# =============================================================================
+MAGIC        := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+DRAWN_CELLS  := amp_core boost_bias cmfb
+LAYOUT_TCL   := $(wildcard layout/*.tcl)
+
+.PHONY: layout
+
+layout: $(patsubst layout/%.tcl,build/layout/%.gds,$(LAYOUT_TCL))
+
+signoff: layout
+
+# Each script draws its own cell in the current folder and writes CELL.gds.
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p $(@D)
+	cd $(@D) && $(MAGIC) $(abspath $<) >$*.log 2>&1 </dev/null || { cat $*.log; exit 1; }
+	@test -s $@ || { echo "$@: not written"; cat $(@D)/$*.log; exit 1; }
