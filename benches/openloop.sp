@@ -31,13 +31,21 @@ ecm  dcc 0 vol='v(xdut.vcmref) + 0.5*(v(outp) + v(outn)) - v(vcm)'
 lcm  dcc xdut.ctrl 1G
 
 .control
-* settle state (boost low, hsm high), then nominal bias (hsm low), each at
-* outputs balanced, 1.3/0.5 V and 0.5/1.3 V
+* settle state (boost low, hsm high), nominal bias (hsm low) and slew
+* state (boost high, hsm high), each at outputs balanced, 1.3/0.5 V and
+* 0.5/1.3 V
 foreach level 0 0.8 -0.8
   alter vod dc = $level
   ac lin 1 1 1
 end
 alter @vhsm[dc] = 0
+foreach level 0 0.8 -0.8
+  alter vod dc = $level
+  ac lin 1 1 1
+end
+let vdd_level = @vdd[dc]
+alter @vhsm[dc] = $&vdd_level
+alter @vbst[dc] = $&vdd_level
 foreach level 0 0.8 -0.8
   alter vod dc = $level
   ac lin 1 1 1
@@ -48,9 +56,19 @@ let g3 = db((ac3.v(outp) - ac3.v(outn))/(ac3.v(inp) - ac3.v(inn)))
 let g4 = db((ac4.v(outp) - ac4.v(outn))/(ac4.v(inp) - ac4.v(inn)))
 let g5 = db((ac5.v(outp) - ac5.v(outn))/(ac5.v(inp) - ac5.v(inn)))
 let g6 = db((ac6.v(outp) - ac6.v(outn))/(ac6.v(inp) - ac6.v(inn)))
-compose gains values $&g1 $&g2 $&g3 $&g4 $&g5 $&g6
+let g7 = db((ac7.v(outp) - ac7.v(outn))/(ac7.v(inp) - ac7.v(inn)))
+let g8 = db((ac8.v(outp) - ac8.v(outn))/(ac8.v(inp) - ac8.v(inn)))
+let g9 = db((ac9.v(outp) - ac9.v(outn))/(ac9.v(inp) - ac9.v(inn)))
+compose settle values $&g1 $&g2 $&g3
+compose nominal values $&g4 $&g5 $&g6
+compose slew values $&g7 $&g8 $&g9
+let dc_gain_settle_db = vecmin(settle)
+let dc_gain_nominal_db = vecmin(nominal)
+let dc_gain_slew_db = vecmin(slew)
+compose gains values $&dc_gain_settle_db $&dc_gain_nominal_db $&dc_gain_slew_db
 let dc_gain_db = vecmin(gains)
-print gains
+print settle nominal slew
+print dc_gain_settle_db dc_gain_nominal_db dc_gain_slew_db
 print dc_gain_db
 .endc
 .end

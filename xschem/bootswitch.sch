@@ -52,12 +52,12 @@ C {lab_pin.sym} 620 260 0 0 {name=l26 lab=clk_b}
 C {lab_pin.sym} 660 290 0 0 {name=l27 lab=x}
 C {lab_pin.sym} 660 260 0 0 {name=l28 lab=vdd}
 T {holds x at vdd while on, so Mprot sees at most vin + boost - vdd} 680 305 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 960 260 0 0 {name=Mdis L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 960 260 0 0 {name=Mdis L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 980 230 0 0 {name=l29 lab=bot}
 C {lab_pin.sym} 940 260 0 0 {name=l30 lab=clk_b}
 C {lab_pin.sym} 980 290 0 0 {name=l31 lab=vss}
 C {lab_pin.sym} 980 260 0 0 {name=l32 lab=vss}
-T {clears the bottom plate while off} 1000 305 0 0 0.2 0.2 {}
+T {clears the bottom plate while off; 1 um for the p-well junction on bot} 1000 305 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 520 0 0 {name=Mcharge L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 490 0 0 {name=l33 lab=vdd}
 C {lab_pin.sym} -20 520 0 0 {name=l34 lab=gate}
@@ -97,3 +97,11 @@ C {lab_pin.sym} 0 1010 0 0 {name=l55 lab=bot}
 C {lab_pin.sym} 0 1070 0 0 {name=l56 lab=vss}
 T {2 fF wire plus the MIM bottom plate, 5% of Cboot} 40 1085 0 0 0.2 0.2 {}
 T {Wire loads are estimates until layout.} -400 280 0 0 0.3 0.3 {}
+C {sky130_fd_pr/diode.sym} 360 1040 0 0 {name=Dpw model=model__parasitic__diode_pw2dn area=24 perim=20 spiceprefix=X}
+C {lab_pin.sym} 360 1070 0 0 {name=l57 lab=bot}
+C {lab_pin.sym} 360 1010 0 0 {name=l58 lab=vdd}
+T {isolated p-well of Mmain, Mtrack, Mfollow and Mprot on bot: about 6 x 4 um in a deep n-well on vdd} 400 1085 0 0 0.2 0.2 {}
+C {sky130_fd_pr/diode.sym} 720 1040 0 0 {name=Ddn model=model__parasitic__diode_ps2dn area=72 perim=34 spiceprefix=X}
+C {lab_pin.sym} 720 1070 0 0 {name=l59 lab=vss}
+C {lab_pin.sym} 720 1010 0 0 {name=l60 lab=vdd}
+T {deep n-well to substrate, 9 x 8 um} 760 1085 0 0 0.2 0.2 {}
