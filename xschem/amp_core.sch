@@ -169,42 +169,3 @@ C {lab_pin.sym} 2620 370 0 1 {name=l_msxp_S sig_type=std_logic lab=xn}
 C {lab_pin.sym} 2580 400 0 0 {name=l_msxp_G sig_type=std_logic lab=phi1_b}
 C {lab_pin.sym} 2620 430 0 1 {name=l_msxp_D sig_type=std_logic lab=xp}
 C {lab_pin.sym} 2620 400 0 1 {name=l_msxp_B sig_type=std_logic lab=vdd}
-T {wire-load estimates} 3160 -330 0 0 0.35 0.35 {}
-C {capa.sym} 3240 -200 0 0 {name=CWOP m=1 value=35.0f footprint=1206 device="wire load estimate"}
-C {lab_pin.sym} 3240 -230 0 1 {name=l_cwop_p sig_type=std_logic lab=outp}
-C {lab_pin.sym} 3240 -170 0 1 {name=l_cwop_m sig_type=std_logic lab=vss}
-T {20 fF output wiring and the Miller bottom plate} 3380 -220 0 0 0.2 0.2 {}
-C {capa.sym} 3240 0 0 0 {name=CWON m=1 value=35.0f footprint=1206 device="wire load estimate"}
-C {lab_pin.sym} 3240 -30 0 1 {name=l_cwon_p sig_type=std_logic lab=outn}
-C {lab_pin.sym} 3240 30 0 1 {name=l_cwon_m sig_type=std_logic lab=vss}
-C {capa.sym} 3240 200 0 0 {name=CWFP m=1 value=2f footprint=1206 device="wire load estimate"}
-C {lab_pin.sym} 3240 170 0 1 {name=l_cwfp_p sig_type=std_logic lab=fp}
-C {lab_pin.sym} 3240 230 0 1 {name=l_cwfp_m sig_type=std_logic lab=vss}
-T {2 fF per inner net} 3380 180 0 0 0.2 0.2 {}
-C {capa.sym} 3240 400 0 0 {name=CWTAIL m=1 value=2f footprint=1206 device="wire load estimate"}
-C {lab_pin.sym} 3240 370 0 1 {name=l_cwtail_p sig_type=std_logic lab=tail}
-C {lab_pin.sym} 3240 430 0 1 {name=l_cwtail_m sig_type=std_logic lab=vss}
-C {capa.sym} 3240 600 0 0 {name=CWFN m=1 value=2f footprint=1206 device="wire load estimate"}
-C {lab_pin.sym} 3240 570 0 1 {name=l_cwfn_p sig_type=std_logic lab=fn}
-C {lab_pin.sym} 3240 630 0 1 {name=l_cwfn_m sig_type=std_logic lab=vss}
-C {capa.sym} 3240 800 0 0 {name=CWXP m=1 value=2f footprint=1206 device="wire load estimate"}
-C {lab_pin.sym} 3240 770 0 1 {name=l_cwxp_p sig_type=std_logic lab=xp}
-C {lab_pin.sym} 3240 830 0 1 {name=l_cwxp_m sig_type=std_logic lab=vss}
-C {capa.sym} 3240 1000 0 0 {name=CWXN m=1 value=2f footprint=1206 device="wire load estimate"}
-C {lab_pin.sym} 3240 970 0 1 {name=l_cwxn_p sig_type=std_logic lab=xn}
-C {lab_pin.sym} 3240 1030 0 1 {name=l_cwxn_m sig_type=std_logic lab=vss}
-C {capa.sym} 3240 1200 0 0 {name=CWSP m=1 value=2f footprint=1206 device="wire load estimate"}
-C {lab_pin.sym} 3240 1170 0 1 {name=l_cwsp_p sig_type=std_logic lab=sp}
-C {lab_pin.sym} 3240 1230 0 1 {name=l_cwsp_m sig_type=std_logic lab=vss}
-C {capa.sym} 3880 -200 0 0 {name=CWSN m=1 value=2f footprint=1206 device="wire load estimate"}
-C {lab_pin.sym} 3880 -230 0 1 {name=l_cwsn_p sig_type=std_logic lab=sn}
-C {lab_pin.sym} 3880 -170 0 1 {name=l_cwsn_m sig_type=std_logic lab=vss}
-C {capa.sym} 3880 0 0 0 {name=CWCTAIL m=1 value=2f footprint=1206 device="wire load estimate"}
-C {lab_pin.sym} 3880 -30 0 1 {name=l_cwctail_p sig_type=std_logic lab=ctail}
-C {lab_pin.sym} 3880 30 0 1 {name=l_cwctail_m sig_type=std_logic lab=vss}
-C {capa.sym} 3880 200 0 0 {name=CWZP m=1 value=2f footprint=1206 device="wire load estimate"}
-C {lab_pin.sym} 3880 170 0 1 {name=l_cwzp_p sig_type=std_logic lab=zp}
-C {lab_pin.sym} 3880 230 0 1 {name=l_cwzp_m sig_type=std_logic lab=vss}
-C {capa.sym} 3880 400 0 0 {name=CWZN m=1 value=2f footprint=1206 device="wire load estimate"}
-C {lab_pin.sym} 3880 370 0 1 {name=l_cwzn_p sig_type=std_logic lab=zn}
-C {lab_pin.sym} 3880 430 0 1 {name=l_cwzn_m sig_type=std_logic lab=vss}
