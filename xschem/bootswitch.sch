@@ -92,15 +92,11 @@ C {lab_pin.sym} 640 810 0 0 {name=l52 lab=vss}
 C {capa.sym} 960 780 0 0 {name=Cw5 m=1 value=2f footprint=1206 device="wire load estimate"}
 C {lab_pin.sym} 960 750 0 0 {name=l53 lab=x}
 C {lab_pin.sym} 960 810 0 0 {name=l54 lab=vss}
-C {capa.sym} 0 1040 0 0 {name=Cw4 m=1 value=5.0f footprint=1206 device="wire load estimate"}
+C {capa.sym} 0 1040 0 0 {name=Cw4 m=1 value=17f footprint=1206 device="wire load estimate"}
 C {lab_pin.sym} 0 1010 0 0 {name=l55 lab=bot}
 C {lab_pin.sym} 0 1070 0 0 {name=l56 lab=vss}
-T {2 fF wire plus the MIM bottom plate, 5% of Cboot} 40 1085 0 0 0.2 0.2 {}
+T {2 fF wire, 3 fF of MIM bottom plate and 12 fF of isolated p-well (bot) to deep n-well, 24 um2 and 20 um at 1 V reverse from the kit's pw2dn figures. The kit's pw2dn device has a series resistance of 900e-12 ohm um2 over its area, which stalls every transient at the first clock edge, so its capacitance stands here.} 40 1085 0 0 0.2 0.2 {}
 T {Wire loads are estimates until layout.} -400 280 0 0 0.3 0.3 {}
-C {sky130_fd_pr/diode.sym} 360 1040 0 0 {name=Dpw model=model__parasitic__diode_pw2dn area=24 perim=20 spiceprefix=X}
-C {lab_pin.sym} 360 1070 0 0 {name=l57 lab=bot}
-C {lab_pin.sym} 360 1010 0 0 {name=l58 lab=vdd}
-T {isolated p-well of Mmain, Mtrack, Mfollow and Mprot on bot: about 6 x 4 um in a deep n-well on vdd} 400 1085 0 0 0.2 0.2 {}
 C {sky130_fd_pr/diode.sym} 720 1040 0 0 {name=Ddn model=model__parasitic__diode_ps2dn area=72 perim=34 spiceprefix=X}
 C {lab_pin.sym} 720 1070 0 0 {name=l59 lab=vss}
 C {lab_pin.sym} 720 1010 0 0 {name=l60 lab=vdd}
