@@ -12,7 +12,9 @@ layout: $(patsubst layout/%.tcl,build/layout/%.gds,$(LAYOUT_TCL))
 signoff: layout
 
 # Each script draws its own cell in the current folder and writes CELL.gds.
+# Magic exits 0 when its script fails, so the old GDS goes first.
 build/layout/%.gds: layout/%.tcl
 	@mkdir -p $(@D)
+	@rm -f $@
 	cd $(@D) && $(MAGIC) $(abspath $<) >$*.log 2>&1 </dev/null || { cat $*.log; exit 1; }
 	@test -s $@ || { echo "$@: not written"; cat $(@D)/$*.log; exit 1; }

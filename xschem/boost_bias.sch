@@ -47,7 +47,7 @@ C {lab_pin.sym} 60 630 0 1 {name=l_mvbn_S sig_type=std_logic lab=vss}
 C {lab_pin.sym} 60 600 0 1 {name=l_mvbn_B sig_type=std_logic lab=vss}
 T {vbn output diode, 10 uA} 180 580 0 0 0.2 0.2 {}
 T {switched first-stage reference} 600 -330 0 0 0.35 0.35 {}
-C {sky130_fd_pr/nfet_01v8.sym} 680 -200 0 0 {name=MR1 L=1 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 680 -200 0 0 {name=MR1 L=1 W=8 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 700 -230 0 1 {name=l_mr1_D sig_type=std_logic lab=vbp1r}
 C {lab_pin.sym} 660 -200 0 0 {name=l_mr1_G sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 700 -170 0 1 {name=l_mr1_S sig_type=std_logic lab=vss}
@@ -105,13 +105,13 @@ C {lab_pin.sym} 1300 0 0 0 {name=l_mdn1_G sig_type=std_logic lab=vbn1}
 C {lab_pin.sym} 1340 30 0 1 {name=l_mdn1_S sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1340 0 0 1 {name=l_mdn1_B sig_type=std_logic lab=vss}
 T {vbn1 diode, twice the reference for speed} 1460 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1320 200 0 0 {name=RP1 W=1 L=12 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1320 200 0 0 {name=RP1 W=1.41 L=17.38 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1320 170 0 1 {name=l_rp1_P sig_type=std_logic lab=vbp1r}
 C {lab_pin.sym} 1320 230 0 1 {name=l_rp1_M sig_type=std_logic lab=vbp1}
 C {lab_pin.sym} 1300 200 0 0 {name=l_rp1_B sig_type=std_logic lab=vss}
-T {4.3 kohm: with the core gates it delays vbp1 as much as the vbn1 mirror lags, so sinks and sources move together} 1460 180 0 0 0.2 0.2 {}
+T {4.3 kohm, drawn at the kit width 1.41 um with L scaled from W=1 L=12: with the core gates it delays vbp1 as much as the vbn1 mirror lags, so sinks and sources move together} 1460 180 0 0 0.2 0.2 {}
 T {switched second-stage reference} 1880 -330 0 0 0.35 0.35 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1960 -200 0 0 {name=MR2 L=1 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1960 -200 0 0 {name=MR2 L=1 W=8 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1980 -230 0 1 {name=l_mr2_D sig_type=std_logic lab=vbp2r}
 C {lab_pin.sym} 1940 -200 0 0 {name=l_mr2_G sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 1980 -170 0 1 {name=l_mr2_S sig_type=std_logic lab=vss}
@@ -139,11 +139,11 @@ C {lab_pin.sym} 1940 600 0 0 {name=l_md2_G sig_type=std_logic lab=vbp2r}
 C {lab_pin.sym} 1980 630 0 1 {name=l_md2_D sig_type=std_logic lab=vbp2r}
 C {lab_pin.sym} 1980 600 0 1 {name=l_md2_B sig_type=std_logic lab=vdd}
 T {vbp2 diode, one unit of the loads} 2100 580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1960 800 0 0 {name=RP2 W=1 L=14 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1960 800 0 0 {name=RP2 W=1.41 L=20.2 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1960 770 0 1 {name=l_rp2_P sig_type=std_logic lab=vbp2r}
 C {lab_pin.sym} 1960 830 0 1 {name=l_rp2_M sig_type=std_logic lab=vbp2}
 C {lab_pin.sym} 1940 800 0 0 {name=l_rp2_B sig_type=std_logic lab=vss}
-T {4.9 kohm: with the load gates the second-stage current rises over about 3 ns after the pulse} 2100 780 0 0 0.2 0.2 {}
+T {4.9 kohm, drawn at the kit width 1.41 um with L scaled from W=1 L=14: with the load gates the second-stage current rises over about 3 ns after the pulse} 2100 780 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1960 1000 0 0 {name=MBP2 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1980 970 0 1 {name=l_mbp2_D sig_type=std_logic lab=vbp2r}
 C {lab_pin.sym} 1940 1000 0 0 {name=l_mbp2_G sig_type=std_logic lab=en_slew}
@@ -283,71 +283,3 @@ C {lab_pin.sym} 4540 770 0 1 {name=l_mit_p_S sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 4500 800 0 0 {name=l_mit_p_G sig_type=std_logic lab=en_settle}
 C {lab_pin.sym} 4540 830 0 1 {name=l_mit_p_D sig_type=std_logic lab=settle_b}
 C {lab_pin.sym} 4540 800 0 1 {name=l_mit_p_B sig_type=std_logic lab=vdd}
-T {wire-load estimates} 5080 -330 0 0 0.35 0.35 {}
-C {capa.sym} 5160 -200 0 0 {name=CWPD0 m=1 value=2f footprint=1206 device="wire load estimate"}
-C {lab_pin.sym} 5160 -230 0 1 {name=l_cwpd0_p sig_type=std_logic lab=pd0}
-C {lab_pin.sym} 5160 -170 0 1 {name=l_cwpd0_m sig_type=std_logic lab=vss}
-T {2 fF per inner net} 5300 -220 0 0 0.2 0.2 {}
-C {capa.sym} 5160 0 0 0 {name=CWVBP1R m=1 value=2f footprint=1206 device="wire load estimate"}
-C {lab_pin.sym} 5160 -30 0 1 {name=l_cwvbp1r_p sig_type=std_logic lab=vbp1r}
-C {lab_pin.sym} 5160 30 0 1 {name=l_cwvbp1r_m sig_type=std_logic lab=vss}
-C {capa.sym} 5160 200 0 0 {name=CWST1 m=1 value=2f footprint=1206 device="wire load estimate"}
-C {lab_pin.sym} 5160 170 0 1 {name=l_cwst1_p sig_type=std_logic lab=st1}
-C {lab_pin.sym} 5160 230 0 1 {name=l_cwst1_m sig_type=std_logic lab=vss}
-C {capa.sym} 5160 400 0 0 {name=CWEN_SLEW m=1 value=2f footprint=1206 device="wire load estimate"}
-C {lab_pin.sym} 5160 370 0 1 {name=l_cwen_slew_p sig_type=std_logic lab=en_slew}
-C {lab_pin.sym} 5160 430 0 1 {name=l_cwen_slew_m sig_type=std_logic lab=vss}
-C {capa.sym} 5160 600 0 0 {name=CWSLEW_B m=1 value=2f footprint=1206 device="wire load estimate"}
-C {lab_pin.sym} 5160 570 0 1 {name=l_cwslew_b_p sig_type=std_logic lab=slew_b}
-C {lab_pin.sym} 5160 630 0 1 {name=l_cwslew_b_m sig_type=std_logic lab=vss}
-C {capa.sym} 5160 800 0 0 {name=CWR1 m=1 value=2f footprint=1206 device="wire load estimate"}
-C {lab_pin.sym} 5160 770 0 1 {name=l_cwr1_p sig_type=std_logic lab=r1}
-C {lab_pin.sym} 5160 830 0 1 {name=l_cwr1_m sig_type=std_logic lab=vss}
-C {capa.sym} 5160 1000 0 0 {name=CWR2 m=1 value=2f footprint=1206 device="wire load estimate"}
-C {lab_pin.sym} 5160 970 0 1 {name=l_cwr2_p sig_type=std_logic lab=r2}
-C {lab_pin.sym} 5160 1030 0 1 {name=l_cwr2_m sig_type=std_logic lab=vss}
-C {capa.sym} 5160 1200 0 0 {name=CWR3 m=1 value=2f footprint=1206 device="wire load estimate"}
-C {lab_pin.sym} 5160 1170 0 1 {name=l_cwr3_p sig_type=std_logic lab=r3}
-C {lab_pin.sym} 5160 1230 0 1 {name=l_cwr3_m sig_type=std_logic lab=vss}
-C {capa.sym} 5800 -200 0 0 {name=CWVBP2R m=1 value=2f footprint=1206 device="wire load estimate"}
-C {lab_pin.sym} 5800 -230 0 1 {name=l_cwvbp2r_p sig_type=std_logic lab=vbp2r}
-C {lab_pin.sym} 5800 -170 0 1 {name=l_cwvbp2r_m sig_type=std_logic lab=vss}
-C {capa.sym} 5800 0 0 0 {name=CWST2 m=1 value=2f footprint=1206 device="wire load estimate"}
-C {lab_pin.sym} 5800 -30 0 1 {name=l_cwst2_p sig_type=std_logic lab=st2}
-C {lab_pin.sym} 5800 30 0 1 {name=l_cwst2_m sig_type=std_logic lab=vss}
-C {capa.sym} 5800 200 0 0 {name=CWEN_SETTLE m=1 value=2f footprint=1206 device="wire load estimate"}
-C {lab_pin.sym} 5800 170 0 1 {name=l_cwen_settle_p sig_type=std_logic lab=en_settle}
-C {lab_pin.sym} 5800 230 0 1 {name=l_cwen_settle_m sig_type=std_logic lab=vss}
-C {capa.sym} 5800 400 0 0 {name=CWSETTLE_B m=1 value=2f footprint=1206 device="wire load estimate"}
-C {lab_pin.sym} 5800 370 0 1 {name=l_cwsettle_b_p sig_type=std_logic lab=settle_b}
-C {lab_pin.sym} 5800 430 0 1 {name=l_cwsettle_b_m sig_type=std_logic lab=vss}
-C {capa.sym} 5800 600 0 0 {name=CWHSM_B m=1 value=2f footprint=1206 device="wire load estimate"}
-C {lab_pin.sym} 5800 570 0 1 {name=l_cwhsm_b_p sig_type=std_logic lab=hsm_b}
-C {lab_pin.sym} 5800 630 0 1 {name=l_cwhsm_b_m sig_type=std_logic lab=vss}
-C {capa.sym} 5800 800 0 0 {name=CWNA m=1 value=2f footprint=1206 device="wire load estimate"}
-C {lab_pin.sym} 5800 770 0 1 {name=l_cwna_p sig_type=std_logic lab=na}
-C {lab_pin.sym} 5800 830 0 1 {name=l_cwna_m sig_type=std_logic lab=vss}
-C {capa.sym} 5800 1000 0 0 {name=CWNO m=1 value=2f footprint=1206 device="wire load estimate"}
-C {lab_pin.sym} 5800 970 0 1 {name=l_cwno_p sig_type=std_logic lab=no}
-C {lab_pin.sym} 5800 1030 0 1 {name=l_cwno_m sig_type=std_logic lab=vss}
-C {capa.sym} 5800 1200 0 0 {name=CWVBP1 m=1 value=2f footprint=1206 device="wire load estimate"}
-C {lab_pin.sym} 5800 1170 0 1 {name=l_cwvbp1_p sig_type=std_logic lab=vbp1}
-C {lab_pin.sym} 5800 1230 0 1 {name=l_cwvbp1_m sig_type=std_logic lab=vss}
-C {capa.sym} 6440 -200 0 0 {name=CWVBN1 m=1 value=2f footprint=1206 device="wire load estimate"}
-C {lab_pin.sym} 6440 -230 0 1 {name=l_cwvbn1_p sig_type=std_logic lab=vbn1}
-C {lab_pin.sym} 6440 -170 0 1 {name=l_cwvbn1_m sig_type=std_logic lab=vss}
-C {capa.sym} 6440 0 0 0 {name=CWVCP m=1 value=2f footprint=1206 device="wire load estimate"}
-C {lab_pin.sym} 6440 -30 0 1 {name=l_cwvcp_p sig_type=std_logic lab=vcp}
-C {lab_pin.sym} 6440 30 0 1 {name=l_cwvcp_m sig_type=std_logic lab=vss}
-C {capa.sym} 6440 200 0 0 {name=CWVCN m=1 value=2f footprint=1206 device="wire load estimate"}
-C {lab_pin.sym} 6440 170 0 1 {name=l_cwvcn_p sig_type=std_logic lab=vcn}
-C {lab_pin.sym} 6440 230 0 1 {name=l_cwvcn_m sig_type=std_logic lab=vss}
-C {capa.sym} 6440 400 0 0 {name=CWVBP2 m=1 value=2f footprint=1206 device="wire load estimate"}
-C {lab_pin.sym} 6440 370 0 1 {name=l_cwvbp2_p sig_type=std_logic lab=vbp2}
-C {lab_pin.sym} 6440 430 0 1 {name=l_cwvbp2_m sig_type=std_logic lab=vss}
-C {capa.sym} 6440 600 0 0 {name=CWVCMREF m=1 value=2f footprint=1206 device="wire load estimate"}
-C {lab_pin.sym} 6440 570 0 1 {name=l_cwvcmref_p sig_type=std_logic lab=vcmref}
-C {lab_pin.sym} 6440 630 0 1 {name=l_cwvcmref_m sig_type=std_logic lab=vss}
-C {capa.sym} 6440 800 0 0 {name=CWVCMA m=1 value=2f footprint=1206 device="wire load estimate"}
-C {lab_pin.sym} 6440 770 0 1 {name=l_cwvcma_p sig_type=std_logic lab=vcma}
-C {lab_pin.sym} 6440 830 0 1 {name=l_cwvcma_m sig_type=std_logic lab=vss}

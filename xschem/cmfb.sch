@@ -96,34 +96,3 @@ C {lab_pin.sym} 1980 770 0 1 {name=l_m2cn_D sig_type=std_logic lab=rcn}
 C {lab_pin.sym} 1940 800 0 0 {name=l_m2cn_G sig_type=std_logic lab=phi2}
 C {lab_pin.sym} 1980 830 0 1 {name=l_m2cn_S sig_type=std_logic lab=vcmref}
 C {lab_pin.sym} 1980 800 0 1 {name=l_m2cn_B sig_type=std_logic lab=vss}
-T {wire-load estimates} 2520 -330 0 0 0.35 0.35 {}
-C {capa.sym} 2600 -200 0 0 {name=CBOP m=1 value=5.0f footprint=1206 device="wire load estimate"}
-C {lab_pin.sym} 2600 -230 0 1 {name=l_cbop_p sig_type=std_logic lab=outp}
-C {lab_pin.sym} 2600 -170 0 1 {name=l_cbop_m sig_type=std_logic lab=vss}
-T {hold bottom plates} 2740 -220 0 0 0.2 0.2 {}
-C {capa.sym} 2600 0 0 0 {name=CBON m=1 value=5.0f footprint=1206 device="wire load estimate"}
-C {lab_pin.sym} 2600 -30 0 1 {name=l_cbon_p sig_type=std_logic lab=outn}
-C {lab_pin.sym} 2600 30 0 1 {name=l_cbon_m sig_type=std_logic lab=vss}
-C {capa.sym} 2600 200 0 0 {name=CBRP m=1 value=5.0f footprint=1206 device="wire load estimate"}
-C {lab_pin.sym} 2600 170 0 1 {name=l_cbrp_p sig_type=std_logic lab=rop}
-C {lab_pin.sym} 2600 230 0 1 {name=l_cbrp_m sig_type=std_logic lab=vss}
-T {refresh bottom plates} 2740 180 0 0 0.2 0.2 {}
-C {capa.sym} 2600 400 0 0 {name=CBRN m=1 value=5.0f footprint=1206 device="wire load estimate"}
-C {lab_pin.sym} 2600 370 0 1 {name=l_cbrn_p sig_type=std_logic lab=ron}
-C {lab_pin.sym} 2600 430 0 1 {name=l_cbrn_m sig_type=std_logic lab=vss}
-C {capa.sym} 2600 600 0 0 {name=CWRCP m=1 value=2f footprint=1206 device="wire load estimate"}
-C {lab_pin.sym} 2600 570 0 1 {name=l_cwrcp_p sig_type=std_logic lab=rcp}
-C {lab_pin.sym} 2600 630 0 1 {name=l_cwrcp_m sig_type=std_logic lab=vss}
-T {2 fF per inner net} 2740 580 0 0 0.2 0.2 {}
-C {capa.sym} 2600 800 0 0 {name=CWROP m=1 value=2f footprint=1206 device="wire load estimate"}
-C {lab_pin.sym} 2600 770 0 1 {name=l_cwrop_p sig_type=std_logic lab=rop}
-C {lab_pin.sym} 2600 830 0 1 {name=l_cwrop_m sig_type=std_logic lab=vss}
-C {capa.sym} 2600 1000 0 0 {name=CWRCN m=1 value=2f footprint=1206 device="wire load estimate"}
-C {lab_pin.sym} 2600 970 0 1 {name=l_cwrcn_p sig_type=std_logic lab=rcn}
-C {lab_pin.sym} 2600 1030 0 1 {name=l_cwrcn_m sig_type=std_logic lab=vss}
-C {capa.sym} 2600 1200 0 0 {name=CWRON m=1 value=2f footprint=1206 device="wire load estimate"}
-C {lab_pin.sym} 2600 1170 0 1 {name=l_cwron_p sig_type=std_logic lab=ron}
-C {lab_pin.sym} 2600 1230 0 1 {name=l_cwron_m sig_type=std_logic lab=vss}
-C {capa.sym} 3240 -200 0 0 {name=CWCTRL m=1 value=2f footprint=1206 device="wire load estimate"}
-C {lab_pin.sym} 3240 -230 0 1 {name=l_cwctrl_p sig_type=std_logic lab=ctrl}
-C {lab_pin.sym} 3240 -170 0 1 {name=l_cwctrl_m sig_type=std_logic lab=vss}
