@@ -241,3 +241,117 @@ and its fix, in the order it was met.
 4.7 Flow too slow
    The flow took 10 to 12 CPU minutes. abc with TMPDIR=/tmp, plain
    placement, 20% utilisation and 2 threads bring it to about 4 minutes.
+
+5 Review repairs on the schematic
+---------------------------------
+
+5.1 Kit junction of the isolated p-well stalls the transient
+   The bootswitch devices sit in an isolated p-well on bot, which needs a
+   deep n-well on vdd. With the kit's pw2dn junction device in the
+   schematic, every transient with a bootswitch stopped with "timestep too
+   small" at the first clock edge (offset bench at tt, 50.7 ns, and the stage
+   without its timer). Its series resistance is 900e-12 ohm um2 over its
+   area, 4e-11 ohm for the 24 um2 well, a conductance far beyond the
+   solver's range. The kit's ps2dn device (deep n-well to substrate) runs
+   clean and stays. The p-well junction stands as its capacitance, 12 fF at
+   1 V reverse by the kit's figures, added to the bot estimate (17 fF).
+   Bodies to vss were tried instead and missed ron_boot_span (140 to 239 ohm
+   against 110) and boot_stress (1.005 to 1.048) at the four corners (switch
+   bench, schematic).
+
+5.2 Bottom plate cleared too slowly
+   The larger bot capacitance kept the gate boosted while x fell at
+   turn-off, and boot_stress rose from 0.996 to 1.015 at ss_cold. Mdis is
+   now 1 um wide (0.985 to 0.991 at the four corners).
+
+5.3 Loop opened inside the MDAC
+   loop.sp now closes the loop through mdac.spice with its switches on, the
+   decoder holding a code, and the netlisted parasitics. The bootstrap
+   capacitors hold no dc level, so each flip switch's gate is held at its
+   input plus 0.84 vdd through 1 GH, the boost that the switch bench gives
+   at tt. The top code, with all six halves of one side on the PMOS switches
+   to vrefp, costs under 1.7 deg against mid-scale at every corner.
+
+5.4 Output headroom bounds the common-mode excursion
+   At ss_cold the slew state keeps 74 dB of gain up to 629 mV per side
+   (headroom bench, schematic). The residue swings 400 mV per side, so the
+   output common mode may depart from vcm by 229 mV before the gain falls
+   below its floor. The cm_excursion row holds it to 225 mV.
+
+5.5 Slow tail after the boost pulse
+   With an 11.25 ns pulse the residue error of the +FS step reaches
+   0.022% FS 16 ns after phi2 rises, grows back to 0.050% FS at 20 ns and
+   decays with a time constant near 7 ns (stage without its timer, tt,
+   schematic). Without a pulse there is no such bump. Holding the
+   second-stage raise on through the pulse (a netlist copy with en_settle
+   on hsm alone) left the tail in place, 0.033% FS at 22 ns, and deepened
+   the common-mode dip at the end of the pulse from 26 to 37 mV, so the
+   raise is not its cause. The tail follows the output common mode, which
+   dips when the first stage returns to nominal and comes back with the
+   time constant of the CMFB loop. vbn1 moves 0.2 to 0.5 ns ahead of vbp1
+   at that edge (bias_edges at the four corners), and vcp steps by 12 mV and
+   takes over 30 ns to come back. The DAC switches, PMOS on one side and
+   NMOS on the other at full scale, turn the common-mode error into a
+   differential one (2.13). A fix needs the sources and sinks to return in
+   step or a faster common-mode loop, neither of which is local to one
+   device, so the tail stays. It is within the band by 28 ns at tt and sets
+   the floor of any shorter amplify phase.
+
+6 Layout
+--------
+
+6.1 Met2 notch at via stacks
+   A 0.4 um via2 pad on a 0.3 um met2 track next to a via1 pad left a
+   0.11 um notch (met2.2). Tracks are drawn as wide as the via2 pad.
+
+6.2 Metal3 near the Miller capacitors
+   The vss via2 landings of the resistor band sat within 1.2 um of the
+   capacitor bottom plates (capm.2b_a) and 1.34 um of the MIM (capm.11).
+   The plates now start 2.3 um below that track.
+
+6.3 Small isolated metal3
+   A via stack that lifts a net to met4 left a 0.16 um2 met3 landing
+   (met3.6). Such landings are drawn as pads of 0.24 um2 or more.
+
+6.4 Odd finger count of the tail
+   MT keeps 19 fingers of 1.25 um, equal to its vbp1 reference, so its row
+   ends on a tail stripe. The right dummy sits between two tail stripes and
+   is shorted to tail, the left one to vdd.
+
+6.5 MIM generator strip
+   The capacitor generator draws a bottom-plate strip on its right side, so
+   the left Miller capacitor and the p-side CMFB capacitors are flipped to
+   keep the pairs symmetric.
+
+6.6 Resistors at a drawable width
+   RP1 and RP2 were 1 um wide, which the generators cannot draw. They are
+   1.41 um wide with L = 17.38 and 20.2 um, 4.28 and 4.93 kohm at tt by an
+   operating point with the sign-off model set.
+
+6.7 Diode of vbp2 in unit fingers
+   Drawn as eight 1.25 um fingers, MD2 no longer matched the 10 um load
+   fingers that copy it, and the slew-state margin fell from 80.5 to 77.7
+   deg at tt. MD2 is one 10 um finger in its own well.
+
+6.8 Reference legs in unit fingers
+   MR1 and MR2 are drawn as four 2 um fingers like MIB. They carry 41.7 uA
+   instead of 43.5 uA as one 8 um finger at tt, so the extracted amplifier
+   crosses at 67 MHz instead of 71 MHz with 1.8 dB more gain. The schematic
+   now gives them four fingers too.
+
+6.9 Stale GDS after a script error
+   Magic exits 0 when its Tcl script fails, so make kept the previous GDS
+   and LVS judged an old layout. The rule removes the GDS before drawing.
+
+6.10 Tcl procedure names
+   Procedures named snap, port or switch replace the Magic or Tcl commands
+   that the kit's generators call. The drawing procedures use other names.
+
+6.11 MIM and via rules
+   Via2 may not sit under a top plate (capm.8), and other metal3 keeps 1.2 um
+   from a bottom plate (capm.2b_a), so vss ties drop under the bottom-plate
+   strip and tracks stay 1.3 um above the capacitors.
+
+6.12 Metal4 on minimum-length PMOS
+   Strips 0.44 um apart cannot each take a metal4 climb, so the series node
+   of MNO_P1 and MNO_P2 is joined on metal1.
