@@ -35,6 +35,11 @@ ln   dcn inn 1G
 ecm  dcc 0 vol='v(xdut.vcmref) + 0.5*(v(outp) + v(outn)) - v(vcm)'
 lcm  dcc xdut.ctrl 1G
 
+* The extracted amplifier's operating point stalls at ff_cold without a
+* start near its balanced levels.
+.nodeset v(outp)=0.9 v(outn)=0.9 v(xdut.ctrl)=0.6
+.nodeset v(xdut.xcore.xp)=0.85 v(xdut.xcore.xn)=0.85 v(xdut.xcore.fp)=0.35 v(xdut.xcore.fn)=0.35
+
 .control
 * slew state (boost high)
 alter @vip[acmag] = 1
