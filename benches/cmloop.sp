@@ -39,9 +39,12 @@ ecm  dcc 0 vol='v(vcmref) + 0.5*(v(outp) + v(outn)) - v(vcm)'
 lcm  dcc ctrl_in 1G
 
 * The series source leaves the control node without a dc path of its own,
-* which stalls the operating point at the slow corners without a start.
+* which stalls the operating point at the slow corners, and with the drawn
+* cells at ff_cold, without a start near the balanced levels.
 .nodeset v(outp)=0.9 v(outn)=0.9 v(ctrl_in)=0.6 v(ctrl_out)=0.6
-.nodeset v(xcore.xp)=0.85 v(xcore.xn)=0.85 v(xcore.fp)=0.35 v(xcore.fn)=0.35
+.nodeset v(xcore.xp)=0.8 v(xcore.xn)=0.8 v(xcore.fp)=0.35 v(xcore.fn)=0.35
+.nodeset v(inp)=0.5 v(inn)=0.5 v(xcore.tail)=1.05 v(xcore.ctail)=1
+.nodeset v(vcp)=0.55 v(vcn)=1.15 v(vbp1)=0.58 v(vbn1)=0.8 v(vbp2)=0.6
 
 .control
 * slew state (boost high)

@@ -273,10 +273,12 @@ and its fix, in the order it was met.
    to vrefp, costs under 1.7 deg against mid-scale at every corner.
 
 5.4 Output headroom bounds the common-mode excursion
-   At ss_cold the slew state keeps 74 dB of gain up to 629 mV per side
-   (headroom bench, schematic). The residue swings 400 mV per side, so the
-   output common mode may depart from vcm by 229 mV before the gain falls
-   below its floor. The cm_excursion row holds it to 225 mV.
+   The gain stays at 74 dB or more up to 545 mV per side at ss_hot, 650 mV
+   at ss_cold, 683 mV at tt and 727 mV at ff_cold (headroom bench, slew
+   state, extracted leaves). The headroom is least when slow and hot, not
+   when cold. The residue swings 400 mV per side, so the output common mode
+   may depart from vcm by 145 mV before the gain falls below its floor. The
+   cm_excursion row holds it to 140 mV.
 
 5.5 Slow tail after the boost pulse
    With an 11.25 ns pulse the residue error of the +FS step reaches
