@@ -11,7 +11,8 @@ Design review
 Before any design work the plan was worked through concrete cases with only
 the requirements and the plan at hand. Each finding below is a failing case
 found that way, with the fix that the design now carries and the run that
-covers it. S1 and S2 came from a second pass over the plan. No limit was
+covers it. S1 and S2 came from a second pass over the plan, and D1 to D8 from a
+review of the stage as built on the schematic at its four corners. No limit was
 eased for any of them. The table lists the findings in order (severity:
 blocking means a specification row fails as planned, margin means a row
 holds only without its reserve).
@@ -89,7 +90,7 @@ holds only without its reserve).
      - margin
      - The schematic reaches 0.10% FS or less at ss_hot and settles by
        40 ns. The error split is computed at the 74 dB floor.
-     - step at ss_hot, then extracted once drawn (not drawn yet)
+     - step at every corner with the extracted amplifier
    * - R10
      - The search ends one step short, and a part calibrated at -40 C and
        run at 85 C is 18% short.
@@ -127,6 +128,66 @@ holds only without its reserve).
        devices, and never resets. After one reset it repeats the last two
        decisions and counts those that change, which must be none.
      - offset_repeat row over 20 samples at every corner
+   * - D1
+     - The amplifier offset is never stored and the residue rows run the
+       symmetric schematic only. Three mismatch seeds at tt moved each pair
+       of residues together by up to 12.3 mV (0.77% FS).
+     - serious
+     - The residue rows stay on the nominal circuit, because a static
+       offset is common to every code and the redundancy carries it. A
+       mismatch bench prints the offset-free error and the residue offset,
+       each with its own row over 10 samples, the offset bound derived from
+       the redundancy left beside the comparators' 40 mV.
+     - mismatch at tt, 10 samples
+   * - D2
+     - loop.sp put 110 fF on each summing node and had no DAC, flip or
+       top-plate switch, so the margin missed the switch resistance.
+     - margin
+     - The loop is opened inside mdac.spice with its switches on, at
+       mid-scale and the top code, with the drawn amplifier extracted.
+     - loop at every corner
+   * - D3
+     - cm_excursion_mv was printed but judged by nothing, and the vbp1 lag
+       was set at tt only.
+     - margin
+     - An own row bounds the excursion by the least output headroom of the
+       four corners. bias_edges prints the vbp1 and vbn1 edge delays at
+       every corner.
+     - cm_excursion row, headroom and bias_edges at every corner
+   * - D4
+     - The README's noise figure came from no bench.
+     - margin
+     - Not built yet. The noise bench and its place in the model are listed
+       as open.
+     - signoff/pending
+   * - D5
+     - The bootswitch bodies sit on a switched node with no isolated well in
+       the netlist.
+     - margin
+     - The deep n-well to substrate junction is the kit's device. The
+       p-well junction stands as its capacitance, because the kit's device
+       stalls the transient, and the clear device was widened.
+     - switch at every corner
+   * - D6
+     - A replica out of the trim range ends the search at code 0 or 31
+       without a flag.
+     - reliability
+     - Not built yet, listed as open.
+     - signoff/pending
+   * - D7
+     - The open-loop gain was measured in the settle state only.
+     - margin
+     - openloop prints the gain in the settle, nominal and slew states and
+       judges the least.
+     - openloop at every corner
+   * - D8
+     - The residue error bumps back to 0.05 to 0.08% FS after the pulse
+       ends and decays over about 10 ns.
+     - margin
+     - The cause was traced to the output common-mode dip when the first
+       stage returns to nominal, not to the second-stage raise. No local
+       fix exists, so the tail stays and is noted.
+     - notes 5.5
 
 The smaller corrections of the review are carried in the budgets: the SNDR
 record is 409 cycles in 4096 samples (998.5 kHz), the averaged boost power is

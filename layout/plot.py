@@ -2,7 +2,7 @@
 # ==========================================================================
 # plot.py               picture of the drawn amplifier leaves
 # ==========================================================================
-"""Writes doc/amplifier_layout.png from build/layout/*.gds with KLayout."""
+"""Writes doc/amplifier_layout.png (generated, make layout-plot) from build/layout/*.gds."""
 import os
 import sys
 from pathlib import Path

@@ -18,3 +18,11 @@ build/layout/%.gds: layout/%.tcl
 	@rm -f $@
 	cd $(@D) && $(MAGIC) $(abspath $<) >$*.log 2>&1 </dev/null || { cat $*.log; exit 1; }
 	@test -s $@ || { echo "$@: not written"; cat $(@D)/$*.log; exit 1; }
+
+# picture of the three leaves, doc/amplifier_layout.png (KLayout's Python)
+PYTHON_EXE ?= python3
+
+.PHONY: layout-plot
+
+layout-plot: layout
+	$(PYTHON_EXE) layout/plot.py
