@@ -165,6 +165,18 @@ def fit_aperture(table, plan, ratios):
     return best[1], best[2]
 
 
+def full_scale_pair(converted):
+    """Offset-free error (% FS) and common residue offset (V) of a -FS and a +FS conversion."""
+    low = [item for item in converted if item["vin"] < 0]
+    high = [item for item in converted if item["vin"] > 0]
+    if len(converted) != 2 or len(low) != 1 or len(high) != 1:
+        raise MeasurementError(f"one -FS and one +FS conversion expected, inputs {[item['vin'] for item in converted]}")
+    low, high = low[0], high[0]
+    span_error = (high["vres"] - low["vres"]) - (high["ideal"] - low["ideal"])
+    offset = ((high["vres"] - high["ideal"]) + (low["vres"] - low["ideal"])) / 2
+    return 100 * abs(span_error) / FULL_SCALE, offset
+
+
 def settle_time(table, plan, item, band_pct=SETTLE_BAND_PCT):
     """Time from the rise of phi2 until the residue stays within the band of its ideal."""
     start = item["index"] * plan["period"] + plan["rise"]
@@ -257,6 +269,12 @@ def run(bench, folder):
         report("settle_on_ns", times[0] * 1e9)
         report("settle_off_ns", times[1] * 1e9)
         report("speedup_pct", 100 * (times[1] - times[0]) / times[1])
+    elif bench == "mismatch":
+        table = read_table(folder / "stage.dat")
+        error_pct, offset = full_scale_pair(conversions(table, plan, ratios))
+        report("offset_free_error_pct", error_pct)
+        report("residue_offset_mv", 1000 * offset)
+        report("residue_offset_abs_mv", 1000 * abs(offset))
     elif bench == "startup":
         table = read_table(folder / "stage.dat")
         end = plan["last"] * plan["period"] + plan["end"]
@@ -268,7 +286,7 @@ def run(bench, folder):
 
 def main(argv):
     if len(argv) != 2:
-        print("usage: residue.py step|stair|sine|speedup|startup", file=sys.stderr)
+        print("usage: residue.py step|stair|sine|speedup|mismatch|startup", file=sys.stderr)
         return 2
     folder = os.environ.get("SIGNOFF_DIR", ".")
     try:

@@ -357,3 +357,55 @@ and its fix, in the order it was met.
 6.12 Metal4 on minimum-length PMOS
    Strips 0.44 um apart cannot each take a metal4 climb, so the series node
    of MNO_P1 and MNO_P2 is joined on metal1.
+
+7 Crossings and mismatch
+------------------------
+
+7.1 Residue offset bound
+   The amplifier offset is never stored, so it reaches the residue as a
+   static offset common to every code. The inner residue spans Vref/2
+   (400 mV), and a comparator error of e moves it by 4e, so one comparator
+   may err by Vref/8 (100 mV) before the residue leaves the +-Vref range that
+   the back end corrects. The comparators may use 40 mV of that, so 60 mV at
+   the input, 240 mV at the residue after the gain of 4, is left for a static
+   residue offset. The residue_offset row holds its magnitude to 240 mV in
+   each of 10 mismatch samples at tt.
+
+7.2 Amplifier offset at the residue
+   Over seeds 1 to 10 at tt (mismatch bench, schematic) the residue offset
+   ran from -25.7 to +18.5 mV, mean -4.0 mV and sigma 13.6 mV, about 2.9 mV
+   at the amplifier input, well inside the 240 mV bound. The offset-free
+   error stayed between 0.0100 and 0.0139% FS against 0.0108% FS without
+   mismatch.
+
+7.3 The full-scale pair does not see capacitor mismatch
+   At +-FS every DAC unit connects to one reference and the input equals
+   +-Vref, so the residue is +-Vref whatever the capacitor ratio. The
+   offset-free row judges the amplifier alone, and capacitor mismatch stays
+   with the model's SNDR run.
+
+7.4 Offset-free error counts both conversions
+   The +FS less -FS residue against its ideal adds the errors of both
+   conversions, which are of opposite sign for a gain or settling error, so
+   it reads about twice the step bench's error of one conversion (0.0108
+   against 0.0056 and 0.0052% FS, mismatch bench at tt, no mismatch).
+
+7.5 Slowest loop when fast and hot with high capacitors
+   The settle-state crossover is 43.0 MHz at ff, 1.7 V, 85 C, passives high,
+   against 46.4 MHz at ss, 1.7 V, 85 C, passives low (loop bench,
+   schematic, crossings). At equal passives the fast process crosses lower
+   than the slow one, so the 40 MHz budget must hold there too. It holds
+   with 3.0 MHz to spare.
+
+7.6 Leaf schematics without wire loads
+   The drawn leaves' schematics lost their wire-load capacitors, so their
+   schematic runs carry device capacitance only inside amp_core, cmfb and
+   boost_bias. Putting the earlier wire loads back moved the step's residue
+   error at ss, 1.7 V, 85 C, passives low from 0.01548 to 0.01539% FS and its
+   common-mode excursion from 85.5 to 82.9 mV.
+
+7.7 Kit p-well junction at the crossings
+   With the kit's pw2dn device still in the bootswitch (5.1), the switch
+   bench took 545 s at ss, 1.7 V, 85 C against 1 to 3 s elsewhere, and two
+   offset runs had not finished after 21 minutes. The crossing figures of
+   those benches come from reruns with the junction as a capacitance.

@@ -232,3 +232,85 @@ def test_main_fails_without_files(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert residue.main(["residue.py", "step"]) == 1
     assert "residue_error_pct" not in capsys.readouterr().out
+
+
+# --------------------------------------------------------------------------
+# full-scale pair under mismatch
+# --------------------------------------------------------------------------
+
+FULL_SCALE_IN = 0.75
+
+
+def pair_table(tmp_path, low_shift, high_shift, high_first=False):
+    """-FS and +FS conversions, each residue moved from its ideal by a shift."""
+    inputs = [-FULL_SCALE_IN, FULL_SCALE_IN]
+    residues = [ideal_residue(vin) + shift for vin, shift in zip(inputs, (low_shift, high_shift))]
+    if high_first:
+        inputs, residues = inputs[::-1], residues[::-1]
+    return stage_table(tmp_path / "stage.dat", [0] + inputs, [0] + residues)
+
+
+def test_pair_ideals():
+    assert ideal_residue(-FULL_SCALE_IN) == pytest.approx(-0.6)
+    assert ideal_residue(FULL_SCALE_IN) == pytest.approx(0.6)
+
+
+@pytest.mark.parametrize("high_first", [False, True])
+@pytest.mark.parametrize("shifts", [(-0.010, -0.004), (-0.004, -0.010)])
+def test_pair_known_answer(tmp_path, shifts, high_first):
+    table = pair_table(tmp_path, *shifts, high_first=high_first)
+    error_pct, offset = residue.full_scale_pair(residue.conversions(table, plan_of(tmp_path), RATIOS))
+    assert error_pct == pytest.approx(0.375, abs=1e-4)
+    assert offset == pytest.approx(-0.007, abs=1e-7)
+
+
+def test_pair_residues_swapped(tmp_path):
+    inputs = [-FULL_SCALE_IN, FULL_SCALE_IN]
+    residues = [ideal_residue(FULL_SCALE_IN) - 0.004, ideal_residue(-FULL_SCALE_IN) - 0.010]
+    table = stage_table(tmp_path / "stage.dat", [0] + inputs, [0] + residues)
+    error_pct, offset = residue.full_scale_pair(residue.conversions(table, plan_of(tmp_path), RATIOS))
+    assert error_pct == pytest.approx(100 * 2.406 / 1.6, abs=1e-4)
+    assert offset == pytest.approx(-0.007, abs=1e-7)
+
+
+def test_pair_of_one_sign_fails(tmp_path):
+    table = stage_table(tmp_path / "stage.dat", [0, FULL_SCALE_IN, FULL_SCALE_IN],
+                        [0, ideal_residue(FULL_SCALE_IN), ideal_residue(FULL_SCALE_IN)])
+    with pytest.raises(residue.MeasurementError):
+        residue.full_scale_pair(residue.conversions(table, plan_of(tmp_path), RATIOS))
+
+
+def test_pair_needs_two_conversions(tmp_path):
+    table = pair_table(tmp_path, 0.0, 0.0)
+    plan = plan_of(tmp_path, "plan period=100e-9 first=1 last=1 sample=50.1e-9 end=97.5e-9 rise=52.6e-9")
+    with pytest.raises(residue.MeasurementError):
+        residue.full_scale_pair(residue.conversions(table, plan, RATIOS))
+
+
+def test_mismatch_mode_prints_its_figures(tmp_path, monkeypatch, capsys):
+    pair_table(tmp_path, -0.010, -0.004)
+    plan_of(tmp_path)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert residue.main(["residue.py", "mismatch"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["offset_free_error_pct"]) == pytest.approx(0.375, abs=1e-3)
+    assert float(printed["residue_offset_mv"]) == pytest.approx(-7.0, abs=1e-3)
+    assert float(printed["residue_offset_abs_mv"]) == pytest.approx(7.0, abs=1e-3)
+
+
+def test_mismatch_mode_fails_on_a_garbled_table(tmp_path, monkeypatch, capsys):
+    pair_table(tmp_path, -0.010, -0.004)
+    plan_of(tmp_path)
+    lines = (tmp_path / "stage.dat").read_text().splitlines()
+    lines[3000] = lines[3000].replace("e", "x", 1)
+    (tmp_path / "stage.dat").write_text("\n".join(lines))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert residue.main(["residue.py", "mismatch"]) == 1
+    assert "offset" not in capsys.readouterr().out
+
+
+def test_mismatch_mode_fails_without_a_table(tmp_path, monkeypatch, capsys):
+    plan_of(tmp_path)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert residue.main(["residue.py", "mismatch"]) == 1
+    assert "offset" not in capsys.readouterr().out
