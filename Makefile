@@ -6,6 +6,7 @@ PDK_ROOT   ?= /opt/pdk
 XSCHEMRC   := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 PYTHON     ?= python3
 CONFIG     := signoff/tavboost.toml
+CONFIGS    := signoff/tavboost.toml signoff/amplifier.toml
 
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS   := $(patsubst xschem/%.sch,build/netlist/%.spice,$(SCHEMATICS))
@@ -53,8 +54,9 @@ check: netlists cosim test signoff
 test:
 	$(PYTHON) -m pytest -q tests
 
+# Every configuration runs, and the target fails if any of them did.
 signoff: netlists cosim
-	signoff run $(CONFIG)
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 # block fragments
 -include $(wildcard mk/*.mk)

@@ -9,7 +9,7 @@ LAYOUT_TCL   := $(wildcard layout/*.tcl)
 
 layout: $(patsubst layout/%.tcl,build/layout/%.gds,$(LAYOUT_TCL))
 
-signoff: layout
+signoff stage: layout
 
 # Each script draws its own cell in the current folder and writes CELL.gds.
 # Magic exits 0 when its script fails, so the old GDS goes first.
