@@ -27,6 +27,7 @@ cacn acn inn 1
 * CMFB control servo, as in openloop.sp
 ecm  dcc 0 vol='v(xdut.vcmref) + 0.5*(v(outp) + v(outn)) - v(vcm)'
 lcm  dcc xdut.ctrl 1G
+.include amp_start.spice
 
 .control
 * Gain against the per-side swing, settle state then slew state. The swing

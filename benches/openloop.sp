@@ -30,6 +30,8 @@ cacn acn inn 1
 ecm  dcc 0 vol='v(xdut.vcmref) + 0.5*(v(outp) + v(outn)) - v(vcm)'
 lcm  dcc xdut.ctrl 1G
 
+.include amp_start.spice
+
 .control
 * settle state (boost low, hsm high), nominal bias (hsm low) and slew
 * state (boost high, hsm high), each at outputs balanced, 1.3/0.5 V and
