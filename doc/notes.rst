@@ -409,3 +409,44 @@ and its fix, in the order it was met.
    bench took 545 s at ss, 1.7 V, 85 C against 1 to 3 s elsewhere, and two
    offset runs had not finished after 21 minutes. The crossing figures of
    those benches come from reruns with the junction as a capacitance.
+
+8 CPU time
+----------
+
+8.1 One run of each bench at tt
+   The following times are the wall time of one run at tt in the
+   fresh-clone CI run of commit 8f825d7, in which eight runs shared eight
+   cores, so each is close to the CPU time of one ngspice thread. The three
+   amplifier leaves are extracted in every run.
+
+   ==========  ========  ==========================================
+   Bench       Time      Note
+   ==========  ========  ==========================================
+   openloop    8 s       nine ac points in three boost states
+   loop        16 s      two codes, two states, two injections
+   cmloop      3 s
+   switch      1 s
+   offset      33 s      each of 20 samples 23 to 35 s
+   calib       43 s      each of 10 samples 38 to 52 s
+   mismatch    66-80 s   one sample, 10 samples at tt
+   step        5.5 min
+   startup     3.6 min
+   stair       9.5 min
+   speedup     12.4 min
+   sine        18.7 min  tt only
+   model       6.7 min   block runs, two core runs and the model
+   flow        2.5 min   two threads
+   ==========  ========  ==========================================
+
+   The whole CI run took 26 minutes on 8 cores, with both configurations
+   signed off and the four faults planted. The step, stair, speedup and sine
+   benches still exceed the per-run budgets of the architecture (3, 6 and
+   12 minutes) because of the timer chain and its co-simulation (1.7).
+
+8.2 Operating points of the drawn amplifier at ff_cold
+   With the extracted leaves, the operating points of cmloop, of the
+   amplifier-alone loop and of the slew state in openloop failed at ff_cold,
+   or fell back to a transient one, which left the outputs at vdd. Each of
+   these benches now sets nodes near their balanced levels before the
+   operating point. The nodeset that serves openloop failed the
+   amplifier-alone loop, which keeps its own shorter set.
