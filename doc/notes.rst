@@ -290,14 +290,37 @@ and its fix, in the order it was met.
    the common-mode dip at the end of the pulse from 26 to 37 mV, so the
    raise is not its cause. The tail follows the output common mode, which
    dips when the first stage returns to nominal and comes back with the
-   time constant of the CMFB loop. vbn1 moves 0.2 to 0.5 ns ahead of vbp1
-   at that edge (bias_edges at the four corners), and vcp steps by 12 mV and
+   time constant of the CMFB loop. vbn1 moves 0.3 to 0.6 ns ahead of vbp1
+   at that edge (5.6), and vcp steps by 12 mV and
    takes over 30 ns to come back. The DAC switches, PMOS on one side and
    NMOS on the other at full scale, turn the common-mode error into a
    differential one (2.13). A fix needs the sources and sinks to return in
    step or a faster common-mode loop, neither of which is local to one
    device, so the tail stays. It is within the band by 28 ns at tt and sets
    the floor of any shorter amplify phase.
+
+5.6 Bias edges at the passive corners
+   The 4.3 kohm resistor that lags vbp1 was sized at tt so that vbp1 and
+   vbn1 reach the core together. The bias_edges bench gives the delay of
+   each node's half swing after the boost edge at the following corners
+   (signoff sim, extracted leaves).
+
+   =======  ==========  ==========  ===========  ===========
+   Corner   vbp1 on     vbn1 on     vbp1 off     vbn1 off
+   =======  ==========  ==========  ===========  ===========
+   tt       2.11 ns     1.79 ns     2.02 ns      1.64 ns
+   ss_hot   2.28 ns     1.92 ns     2.27 ns      1.84 ns
+   ss_cold  2.34 ns     1.80 ns     2.31 ns      1.68 ns
+   ff_cold  1.96 ns     1.65 ns     1.79 ns      1.45 ns
+   =======  ==========  ==========  ===========  ===========
+
+   vbn1 leads by 0.32 to 0.38 ns at tt, 0.36 to 0.43 ns with high passives
+   when hot, 0.54 to 0.63 ns when slow and cold and 0.31 to 0.34 ns with low
+   passives, so the lag resistor now overshoots at every corner, most when
+   cold. On the schematic the lead was 0.22 ns at tt. The drawn leaves add
+   capacitance on vbp1's path, so the resistor could shrink by about a
+   sixth. The common-mode excursion stays within its row at every corner,
+   and the change was left for the work on the tail of 5.5.
 
 6 Layout
 --------
