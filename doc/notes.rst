@@ -317,10 +317,10 @@ and its fix, in the order it was met.
    vbn1 leads by 0.32 to 0.38 ns at tt, 0.36 to 0.43 ns with high passives
    when hot, 0.54 to 0.63 ns when slow and cold and 0.31 to 0.34 ns with low
    passives, so the lag resistor now overshoots at every corner, most when
-   cold. On the schematic the lead was 0.22 ns at tt. The drawn leaves add
-   capacitance on vbp1's path, so the resistor could shrink by about a
-   sixth. The common-mode excursion stays within its row at every corner,
-   and the change was left for the work on the tail of 5.5.
+   cold. On the schematic the lead was 0.22 ns at tt, so the extracted
+   wiring on vbp1's path adds to the lag that the resistor sets. The
+   common-mode excursion stays within its row at every corner, and the
+   resistor was left as it is for the work on the tail of 5.5.
 
 6 Layout
 --------
