@@ -30,36 +30,25 @@ lcm  dcc xdut.ctrl 1G
 .include amp_start.spice
 
 .control
-* Gain against the per-side swing, settle state then slew state. The swing
-* limit is where the gain first falls below 74 dB, interpolated in dB.
+* Gain against the per-side swing in the settle and slew states, one line
+* "headroom STATE SWING GAIN" a point. amp_figures.py finds where the gain
+* first falls below 74 dB.
 let vdd_level = @vdd[dc]
 let swings = vector(13)*0.05 + 0.3
-let limits = vector(2)
 foreach state 0 1
-  alter @vbst[dc] = $state*$&vdd_level
-  let gains = vector(13)
+  set name = settle
+  if $state = 1
+    alter @vbst[dc] = $&vdd_level
+    set name = slew
+  end
   foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12
     let level = 2*swings[$k]
     alter vod dc = $&level
     ac lin 1 1 1
-    let gains[$k] = db((v(outp) - v(outn))/(v(inp) - v(inn)))
+    let swing = swings[$k]
+    let gain = db((v(outp) - v(outn))/(v(inp) - v(inn)))
+    echo headroom $name $&swing $&gain
   end
-  print swings gains
-  let limit = swings[12]
-  let found = 0
-  foreach k 1 2 3 4 5 6 7 8 9 10 11 12
-    let j = $k - 1
-    if found = 0
-      if gains[$k] < 74
-        let limit = swings[j] + (swings[$k] - swings[j])*(gains[j] - 74)/(gains[j] - gains[$k])
-        let found = 1
-      end
-    end
-  end
-  let limits[$state] = limit
 end
-let swing_limit_settle_mv = 1000*limits[0]
-let swing_limit_slew_mv = 1000*limits[1]
-print swing_limit_settle_mv swing_limit_slew_mv
 .endc
 .end

@@ -146,15 +146,14 @@ foreach code 0 1
   end
 end
 
+* amp_figures.py takes the worse code of each state
 let pm_slew_mid_deg = pm_slew[0]
 let pm_slew_top_deg = pm_slew[1]
 let pm_settle_mid_deg = pm_settle[0]
 let pm_settle_top_deg = pm_settle[1]
-let pm_slew_deg = vecmin(pm_slew)
-let pm_settle_deg = vecmin(pm_settle)
 let ugf_slew_mhz = ugf_slew[0]
 let ugf_settle_mhz = ugf_settle[0]
 print pm_slew_mid_deg pm_slew_top_deg pm_settle_mid_deg pm_settle_top_deg
-print pm_slew_deg pm_settle_deg ugf_slew_mhz ugf_settle_mhz
+print ugf_slew_mhz ugf_settle_mhz
 .endc
 .end

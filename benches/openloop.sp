@@ -52,25 +52,19 @@ foreach level 0 0.8 -0.8
   alter vod dc = $level
   ac lin 1 1 1
 end
-let g1 = db((ac1.v(outp) - ac1.v(outn))/(ac1.v(inp) - ac1.v(inn)))
-let g2 = db((ac2.v(outp) - ac2.v(outn))/(ac2.v(inp) - ac2.v(inn)))
-let g3 = db((ac3.v(outp) - ac3.v(outn))/(ac3.v(inp) - ac3.v(inn)))
-let g4 = db((ac4.v(outp) - ac4.v(outn))/(ac4.v(inp) - ac4.v(inn)))
-let g5 = db((ac5.v(outp) - ac5.v(outn))/(ac5.v(inp) - ac5.v(inn)))
-let g6 = db((ac6.v(outp) - ac6.v(outn))/(ac6.v(inp) - ac6.v(inn)))
-let g7 = db((ac7.v(outp) - ac7.v(outn))/(ac7.v(inp) - ac7.v(inn)))
-let g8 = db((ac8.v(outp) - ac8.v(outn))/(ac8.v(inp) - ac8.v(inn)))
-let g9 = db((ac9.v(outp) - ac9.v(outn))/(ac9.v(inp) - ac9.v(inn)))
-compose settle values $&g1 $&g2 $&g3
-compose nominal values $&g4 $&g5 $&g6
-compose slew values $&g7 $&g8 $&g9
-let dc_gain_settle_db = vecmin(settle)
-let dc_gain_nominal_db = vecmin(nominal)
-let dc_gain_slew_db = vecmin(slew)
-compose gains values $&dc_gain_settle_db $&dc_gain_nominal_db $&dc_gain_slew_db
-let dc_gain_db = vecmin(gains)
-print settle nominal slew
-print dc_gain_settle_db dc_gain_nominal_db dc_gain_slew_db
-print dc_gain_db
+
+* each gain by state and output level; amp_figures.py takes the least
+let gain_settle_bal_db  = db((ac1.v(outp) - ac1.v(outn))/(ac1.v(inp) - ac1.v(inn)))
+let gain_settle_pos_db  = db((ac2.v(outp) - ac2.v(outn))/(ac2.v(inp) - ac2.v(inn)))
+let gain_settle_neg_db  = db((ac3.v(outp) - ac3.v(outn))/(ac3.v(inp) - ac3.v(inn)))
+let gain_nominal_bal_db = db((ac4.v(outp) - ac4.v(outn))/(ac4.v(inp) - ac4.v(inn)))
+let gain_nominal_pos_db = db((ac5.v(outp) - ac5.v(outn))/(ac5.v(inp) - ac5.v(inn)))
+let gain_nominal_neg_db = db((ac6.v(outp) - ac6.v(outn))/(ac6.v(inp) - ac6.v(inn)))
+let gain_slew_bal_db    = db((ac7.v(outp) - ac7.v(outn))/(ac7.v(inp) - ac7.v(inn)))
+let gain_slew_pos_db    = db((ac8.v(outp) - ac8.v(outn))/(ac8.v(inp) - ac8.v(inn)))
+let gain_slew_neg_db    = db((ac9.v(outp) - ac9.v(outn))/(ac9.v(inp) - ac9.v(inn)))
+print gain_settle_bal_db gain_settle_pos_db gain_settle_neg_db
+print gain_nominal_bal_db gain_nominal_pos_db gain_nominal_neg_db
+print gain_slew_bal_db gain_slew_pos_db gain_slew_neg_db
 .endc
 .end

@@ -274,8 +274,8 @@ and its fix, in the order it was met.
 
 5.4 Output headroom bounds the common-mode excursion
    The gain stays at 74 dB or more up to 545 mV per side at ss_hot, 650 mV
-   at ss_cold, 683 mV at tt and 727 mV at ff_cold (headroom bench, slew
-   state, extracted leaves). The headroom is least when slow and hot, not
+   at ss_cold, 683 mV at tt and 727 mV at ff_cold (headroom bench, the
+   lesser of both boost states, extracted leaves). The headroom is least when slow and hot, not
    when cold. The residue swings 400 mV per side, so the output common mode
    may depart from vcm by 145 mV before the gain falls below its floor. The
    cm_excursion row holds it to 140 mV.

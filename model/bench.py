@@ -15,6 +15,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "model"))
 
+import amp_figures  # noqa: E402
 import boost_sweep  # noqa: E402
 import residue  # noqa: E402
 import tavboost_model as model  # noqa: E402
@@ -25,7 +26,6 @@ MIM_MISMATCH_PCT_UM = 0.47           # kit MIM mismatch, % times sqrt(um2)
 HALF_AREA_UM2 = 7.9 * 7.9
 OFFSET_SIGMA_V = 0.040 / 3           # 40 mV at 3 sigma
 SEED = 11
-FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
 
 
 # --------------------------------------------------------------------------
@@ -65,18 +65,6 @@ def run_deck(folder, text):
     return output
 
 
-def figures(output, names):
-    found = {}
-    for line in output.splitlines():
-        match = FIGURE.match(line)
-        if match and match.group(1) in names:
-            found[match.group(1)] = float(match.group(2))
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise residue.MeasurementError(f"figures missing from the run: {missing}")
-    return found
-
-
 # --------------------------------------------------------------------------
 # block runs
 # --------------------------------------------------------------------------
@@ -112,10 +100,10 @@ def core_run(folder, width_s, models):
 
 
 def parameters(folder, models, width_s):
-    loop = figures(run_deck(folder / "loop", with_models(inlined(ROOT / "benches" / "loop.sp"), models)),
-                   ["pm_slew_deg", "pm_settle_deg", "ugf_slew_mhz", "ugf_settle_mhz"])
-    gain = figures(run_deck(folder / "openloop", with_models(inlined(ROOT / "benches" / "openloop.sp"), models)),
-                   ["dc_gain_db"])["dc_gain_db"]
+    loop = amp_figures.loop_figures(
+        run_deck(folder / "loop", with_models(inlined(ROOT / "benches" / "loop.sp"), models)))
+    gain = amp_figures.openloop_figures(
+        run_deck(folder / "openloop", with_models(inlined(ROOT / "benches" / "openloop.sp"), models)))["dc_gain_db"]
 
     slews = {}
     for name, width in (("slew", AMPLIFY_S), ("settle", 0.0)):
@@ -179,6 +167,6 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (residue.MeasurementError, OSError, ValueError) as error:
+    except (residue.MeasurementError, amp_figures.FigureError, OSError, ValueError) as error:
         print(f"model bench: {error}", file=sys.stderr)
         sys.exit(1)

@@ -52,16 +52,6 @@ def test_start_delay_without_an_edge(tmp_path):
         bench.start_delay(tmp_path, 200e-9, 0.9)
 
 
-def test_figures_are_read_by_name():
-    output = "noise\npm_slew_deg = 77.5\n  dc_gain_db   =  8.99e+01 \nother = x\n"
-    assert bench.figures(output, ["pm_slew_deg", "dc_gain_db"]) == {"pm_slew_deg": 77.5, "dc_gain_db": 89.9}
-
-
-def test_missing_figure_fails():
-    with pytest.raises(residue.MeasurementError):
-        bench.figures("pm_slew_deg = 77.5\n", ["pm_slew_deg", "pm_settle_deg"])
-
-
 def test_includes_are_inlined(tmp_path):
     (tmp_path / "child.spice").write_text("r1 a b 1k\n")
     (tmp_path / "deck.sp").write_text("title\n.include child.spice\n.end\n")
