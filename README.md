@@ -29,9 +29,10 @@ bias and CMFB is drawn in Magic, and every stage bench simulates its extraction.
 ## 2 Results
 
 The stage gives the following figures (run: `HOME=$(mktemp -d) CI=true bash
-.ci/run` in a fresh clone of commit 682d11c, which took 30 minutes on 8 cores
+.ci/run` in a fresh clone of commit 74e6cfa, which took 26 minutes on 8 cores
 and ended `SIGNOFF PASS` for signoff/tavboost.toml and for
-signoff/amplifier.toml; the same run of commit 8f825d7 gave the same figures). The worst corner is taken over tt, ss_hot, ss_cold and
+signoff/amplifier.toml; the same run of commits 8f825d7 and 682d11c gave the
+same figures). The worst corner is taken over tt, ss_hot, ss_cold and
 ff_cold. In the source column, extracted means that the three amplifier leaves
 (amp_core, boost_bias, cmfb) were simulated from their Magic extraction,
 capacitance only, while the MDAC switches, sub-ADC, timer and clock cells
