@@ -9,25 +9,7 @@ headroom: output swing at which the open-loop gain falls to 74 dB
 .param boost_level = 0
 .param hsm_level   = 1
 
-xdut vdd 0 inp inn outp outn vcm ibias vbn boost hsm phi1 phi1_b phi2 phi2_b amplifier
-
-* differential output held at v(vod) through 1 GH, inputs at 0.5 V common mode
-vod  vod 0 0
-ep   dcp 0 vol='0.5 - 0.5*(v(outp,outn) - v(vod))'
-en   dcn 0 vol='0.5 + 0.5*(v(outp,outn) - v(vod))'
-lp   dcp inp 1G
-ln   dcn inn 1G
-
-* test signal through 1 F
-vacp acp 0 dc 0 ac 0.5
-vacn acn 0 dc 0 ac 0.5 180
-cacp acp inp 1
-cacn acn inn 1
-
-* CMFB control servo, as in openloop.sp
-ecm  dcc 0 vol='v(xdut.vcmref) + 0.5*(v(outp) + v(outn)) - v(vcm)'
-lcm  dcc xdut.ctrl 1G
-.include amp_start.spice
+.include amp_openloop.spice
 
 .control
 * Gain against the per-side swing in the settle and slew states, one line

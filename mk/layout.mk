@@ -2,7 +2,6 @@
 # layout.mk                drawn amplifier leaves in Magic
 # =============================================================================
 MAGIC        := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-DRAWN_CELLS  := amp_core boost_bias cmfb
 LAYOUT_TCL   := $(wildcard layout/*.tcl)
 
 .PHONY: layout
