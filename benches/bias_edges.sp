@@ -14,6 +14,14 @@ xdut vdd 0 inp inn outp outn vcm ibias vbn boost hsm phi1 phi1_b phi2 phi2_b amp
 vip  inp sumn 0
 vin  inn sump 0
 
+* The summing nodes have no dc path of their own, so the operating point
+* takes them from this servo through 1 GH, open over the 80 ns run:
+* balanced outputs, inputs at 0.5 V.
+ep   dcp 0 vol='0.5 - 0.5*v(outp,outn)'
+en   dcn 0 vol='0.5 + 0.5*v(outp,outn)'
+lp   dcp inp 1G
+ln   dcn inn 1G
+
 * control node from the same servo as the ac benches, through 1 GH, so it
 * holds its level over the 100 ns run
 ecm  dcc 0 vol='v(xdut.vcmref) + 0.5*(v(outp) + v(outn)) - v(vcm)'
@@ -38,16 +46,12 @@ meas tran tn_off when v(xdut.vbn1)=n_mid fall=1 td=39n
 
 * delay of each node's half swing after the boost edge at the pin, and
 * the lag of vbn1 behind vbp1
-let vbp1_on_ns  = tp_on - 20.1n
-let vbn1_on_ns  = tn_on - 20.1n
-let vbp1_off_ns = tp_off - 40.3n
-let vbn1_off_ns = tn_off - 40.3n
-let lag_on_ns  = (tn_on - tp_on)*1e9
-let lag_off_ns = (tn_off - tp_off)*1e9
-let vbp1_on_ns  = vbp1_on_ns*1e9
-let vbn1_on_ns  = vbn1_on_ns*1e9
-let vbp1_off_ns = vbp1_off_ns*1e9
-let vbn1_off_ns = vbn1_off_ns*1e9
+let vbp1_on_ns  = (tp_on - 20.1n)*1e9
+let vbn1_on_ns  = (tn_on - 20.1n)*1e9
+let vbp1_off_ns = (tp_off - 40.3n)*1e9
+let vbn1_off_ns = (tn_off - 40.3n)*1e9
+let lag_on_ns   = (tn_on - tp_on)*1e9
+let lag_off_ns  = (tn_off - tp_off)*1e9
 print vbp1_on_ns vbn1_on_ns vbp1_off_ns vbn1_off_ns lag_on_ns lag_off_ns
 .endc
 .end

@@ -303,19 +303,22 @@ and its fix, in the order it was met.
    The 4.3 kohm resistor that lags vbp1 was sized at tt so that vbp1 and
    vbn1 reach the core together. The bias_edges bench gives the delay of
    each node's half swing after the boost edge at the following corners
-   (signoff sim, extracted leaves).
+   (signoff sim, extracted leaves). Its first runs had no dc path on the
+   summing nodes, so their operating point fell back to a transient one;
+   a servo through 1 GH now gives it, which moved the slow and cold delays
+   by up to 0.06 ns.
 
    =======  ==========  ==========  ===========  ===========
    Corner   vbp1 on     vbn1 on     vbp1 off     vbn1 off
    =======  ==========  ==========  ===========  ===========
    tt       2.11 ns     1.79 ns     2.02 ns      1.64 ns
    ss_hot   2.28 ns     1.92 ns     2.27 ns      1.84 ns
-   ss_cold  2.34 ns     1.80 ns     2.31 ns      1.68 ns
+   ss_cold  2.31 ns     1.80 ns     2.26 ns      1.68 ns
    ff_cold  1.96 ns     1.65 ns     1.79 ns      1.45 ns
    =======  ==========  ==========  ===========  ===========
 
    vbn1 leads by 0.32 to 0.38 ns at tt, 0.36 to 0.43 ns with high passives
-   when hot, 0.54 to 0.63 ns when slow and cold and 0.31 to 0.34 ns with low
+   when hot, 0.51 to 0.58 ns when slow and cold and 0.31 to 0.34 ns with low
    passives, so the lag resistor now overshoots at every corner, most when
    cold. On the schematic the lead was 0.22 ns at tt, so the extracted
    wiring on vbp1's path adds to the lag that the resistor sets. The
