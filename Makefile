@@ -11,7 +11,7 @@ CONFIGS    := signoff/tavboost.toml signoff/amplifier.toml
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS   := $(patsubst xschem/%.sch,build/netlist/%.spice,$(SCHEMATICS))
 
-.PHONY: all netlists stage check test signoff sweep clean
+.PHONY: all netlists stage check test signoff sweep linearity clean
 
 all: netlists stage
 
@@ -41,7 +41,21 @@ stage: netlists cosim
 # -----------------------------------------------------------------------------
 
 sweep: netlists
-	$(PYTHON) benches/boost_sweep.py
+	rm -rf build/runs/sweep
+	signoff sim $(CONFIG) sweep --corner tt --out build/runs/sweep
+	cp build/runs/sweep/spec/sweep/tt/boost_sweep.csv doc/boost_sweep.csv
+
+# -----------------------------------------------------------------------------
+# Converter linearity over 100 mismatch seeds at ss_hot, doc/linearity.csv
+# -----------------------------------------------------------------------------
+# The model bench at ss_hot gives every parameter; the seeds then draw the
+# capacitors, comparator offsets and residue offset of 100 dies in the model.
+
+linearity: netlists cosim
+	rm -rf build/runs/linearity
+	signoff sim $(CONFIG) model --corner ss_hot --out build/runs/linearity
+	$(PYTHON) model/linearity.py build/runs/linearity/spec/model/ss_hot/parameters.json --seeds 100 \
+	    --out doc/linearity.csv | tee build/runs/linearity/linearity.log
 
 # -----------------------------------------------------------------------------
 # Checks

@@ -1,96 +1,31 @@
 #!/usr/bin/env python3
 # ==========================================================================
-# boost_sweep.py        boost width against settling time, typical
+# boost_sweep.py        boost width against settling time
 # ==========================================================================
 import concurrent.futures
 import math
 import os
-import subprocess
 import sys
 from pathlib import Path
 
+import decks
 import residue
 
 ROOT = Path(__file__).resolve().parent.parent
-PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 WIDTHS_NS = [0, 2, 4, 6, 8, 10, 12, 15, 20, 25]
 AMPLIFY_NS = 45.0
 WORKERS = 3
-LEAF_CELLS = ["amp_core", "boost_bias", "cmfb", "comparator", "ladder", "bootswitch", "tgate"]
-LEVELS = ["stage_core", "mdac", "amplifier", "dac_decode", "clock_gen", "sub_adc"]
-
-DECK = """core: settling of a full-scale step for one boost width
-{models}
-{includes}
-.param width = {width}n
-.options method=gear klu
-
-* input, -FS then +FS once the common-mode loop has settled from power-up
-vinp vinp_s 0 pwl(0 0.9 760n 0.9 761n 0.5 860n 0.5 861n 1.3)
-vinn vinn_s 0 pwl(0 0.9 760n 0.9 761n 1.3 860n 1.3 861n 0.5)
-rinp vinp_s vinp 50
-rinn vinn_s vinn 50
-
-* boost pulse from the rise of phi2, through a kit inverter pair
-vboost boost_s 0 pulse(0 {{vdd}} 52.5n 0.2n 0.2n {{max(width-0.2n, 1p)}} 100n)
-xbo1 boost_s 0 0 vdd vdd boost_b sky130_fd_sc_hd__inv_2
-xbo2 boost_b 0 0 vdd vdd boost   sky130_fd_sc_hd__inv_2
-vhsm hsm 0 {hsm}
-
-xdut vdd 0 vinp vinn vrefp vrefn vrefp_adc vrefn_adc vcm ibias
-+ phi1 phi2 hsm {boost_net} vresp vresn dout1 dout2 dout3 dout4 dout5 dout6
-+ vbn phi1_i phi1_b phi2_i phi2_b stage_core
-
-bvddl vddl 0 v=v(vdd_s)
-xload vddl 0 vresp vresn vcm phi1 phi2 phi2_b_load next_stage_load
-xlinv phi2 0 0 vddl vddl phi2_b_load sky130_fd_sc_hd__inv_4
-cd1 dout1 0 10f
-cd2 dout2 0 10f
-cd3 dout3 0 10f
-cd4 dout4 0 10f
-cd5 dout5 0 10f
-cd6 dout6 0 10f
-
-.save v(vinp) v(vinn) v(vresp) v(vresn) v(vdd) v(vdd_s) v(vrefp_s) v(vrefn_s)
-+ v(vrefpa_s) v(vrefna_s) v(vcm_s) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6)
-+ i(vdd) i(vrefp) i(vrefn) i(vrefpa) i(vrefna) i(vcm) v(phi2_i)
-.tran 0.2n 1000n
-
-.control
-set num_threads=1
-set table = stage.dat
-run
-echo "plan period=100e-9 first=8 last=9 sample=50.1e-9 end=97.5e-9 rise=52.6e-9"
-wrdata clock.dat v(phi2_i)
-.endc
-{record}
-.end
-"""
 
 
-def typical_models():
-    """Kit models, kit cells and the built leaf netlists, for runs outside sign-off."""
-    lines = [f".lib {PDK_ROOT}/sky130A/libs.tech/combined/sky130.lib.spice tt",
-             f".include {PDK_ROOT}/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"]
-    lines += [f".include {ROOT}/build/netlist/{cell}.spice" for cell in LEAF_CELLS]
-    return lines + [".param vdd = 1.8", ".temp 27"]
+def deck_text(width_ns, boost_on, models):
+    """Stage without its timer, one boost width, or no boost with hsm low."""
+    text = decks.with_params(decks.inlined(ROOT / "benches" / "core_step.sp"),
+                             width=f"{width_ns}n", hsm_level=1 if boost_on else 0)
+    return decks.with_models(text, models)
 
 
-def deck_text(width_ns, boost_on, models=None):
-    includes = [f".include {ROOT}/spice/{level}.spice" for level in LEVELS]
-    includes += [f".include {ROOT}/benches/load.spice", f".include {ROOT}/benches/stage_supplies.spice"]
-    return DECK.format(models="\n".join(models or typical_models()), includes="\n".join(includes), width=width_ns,
-                       hsm="{vdd}" if boost_on else "0", boost_net="boost" if boost_on else "0",
-                       record=(ROOT / "benches" / "stage_record.spice").read_text())
-
-
-def simulate(folder, width_ns, boost_on, models=None):
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "run.sp").write_text(deck_text(width_ns, boost_on, models))
-    with open(folder / "run.log", "w") as log:
-        code = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT).returncode
-    if code != 0:
-        raise residue.MeasurementError(f"{folder}: ngspice exited with {code}")
+def simulate(folder, width_ns, boost_on, models):
+    decks.run_deck(folder, deck_text(width_ns, boost_on, models))
     plan = residue.read_plan(folder / "run.log")
     table = residue.read_table(folder / "stage.dat")
     converted = residue.conversions(table, plan, residue.drawn_ratios())
@@ -99,19 +34,26 @@ def simulate(folder, width_ns, boost_on, models=None):
 
 
 def main():
-    out = ROOT / "build" / "sweep"
-    jobs = {("off", 0): (out / "off", 0, False)}
-    jobs.update({("on", width): (out / f"w{width}", width, True) for width in WIDTHS_NS})
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
+    if not header or not netlist:
+        raise residue.MeasurementError("SIGNOFF_HEADER and SIGNOFF_NETLIST must name the corner's files")
+    models = [f".include {header}", f".include {netlist}"]
+    corner = os.environ.get("SIGNOFF_CORNER", "unnamed corner")
+
+    jobs = {("off", 0): (folder / "off", 0, False, models)}
+    jobs.update({("on", width): (folder / f"w{width}", width, True, models) for width in WIDTHS_NS})
     with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
         futures = {key: pool.submit(simulate, *job) for key, job in jobs.items()}
         results = {key: future.result() for key, future in futures.items()}
 
-    lines = ["# boost width sweep at tt, schematic; generated by benches/boost_sweep.py",
+    lines = [f"# boost width sweep at {corner}, amplifier leaves extracted, other cells schematic;"
+             " generated by benches/boost_sweep.py through make sweep",
              "hsm,width_ns,fraction,settle_ns,residue_error_pct"]
     for (mode, width), (settle, error) in sorted(results.items(), key=lambda item: (item[0][0] == "on", item[0][1])):
         lines.append(f"{1 if mode == 'on' else 0},{width},{width / AMPLIFY_NS:.3f},"
                      f"{settle * 1e9 if math.isfinite(settle) else float('inf'):.2f},{error:.4f}")
-    (ROOT / "doc" / "boost_sweep.csv").write_text("\n".join(lines) + "\n")
+    (folder / "boost_sweep.csv").write_text("\n".join(lines) + "\n")
     print("\n".join(lines))
 
     best = min((key for key in results if key[0] == "on"), key=lambda key: results[key][0])
@@ -122,6 +64,6 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except residue.MeasurementError as error:
+    except (residue.MeasurementError, decks.DeckError) as error:
         print(f"boost_sweep.py: {error}", file=sys.stderr)
         sys.exit(1)

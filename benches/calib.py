@@ -1,8 +1,8 @@
 #!/usr/bin/env python3
 # ==========================================================================
-# calib.py              boost width error and lock clocks
+# calib.py              boost width, lock clocks and range flag
 # ==========================================================================
-"""Boost width error and lock clocks from the waveforms of benches/calib.sp."""
+"""Boost width error, lock clocks and range flag from the waveforms of the calibration decks."""
 
 import argparse
 import math
@@ -12,7 +12,7 @@ from pathlib import Path
 
 import numpy as np
 
-COLUMNS = ["time", "v(phi1)", "v(phi2)", "v(rst_n)", "v(boost)", "v(cal_done)", "v(fraction)"]
+COLUMNS = ["time", "v(phi1)", "v(phi2)", "v(rst_n)", "v(boost)", "v(cal_done)", "v(cal_out_of_range)", "v(fraction)"]
 
 
 def read(path):
@@ -90,19 +90,50 @@ def measure(waves, tolerance_pct, hold):
     return error, lock
 
 
+def range_flag(waves, hold):
+    """Share of the phi2 starts after cal_done at which the range flag is high.
+
+    A sample between 10% and 90% of the phi2 swing counts half, so a flag at
+    no logic level fails a bound of 0 and a bound of 1 alike.
+    """
+    time = waves["time"]
+    done = crossings(time, waves["v(cal_done)"])[0]
+    if not done:
+        raise ValueError("cal_done never rises")
+
+    phi2 = waves["v(phi2)"]
+    low, high = float(np.min(phi2)), float(np.max(phi2))
+    if high - low < 1.0:
+        raise ValueError("phi2 has no logic swing")
+    starts = [edge for edge in crossings(time, phi2)[0] if edge > done[0]]
+    if len(starts) < hold:
+        raise ValueError(f"{len(starts)} phi2 starts after cal_done, {hold} needed")
+
+    levels = (np.interp(starts, time, waves["v(cal_out_of_range)"]) - low) / (high - low)
+    return float(np.mean(np.where(levels > 0.9, 1.0, np.where(levels < 0.1, 0.0, 0.5))))
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("data", nargs="?", help="waveform file (default: $SIGNOFF_DIR/calib.txt)")
-    parser.add_argument("--tolerance", type=float, required=True, help="width error that counts as held, in %%")
-    parser.add_argument("--hold", type=int, default=16, help="boost pulses needed after cal_done")
+    parser.add_argument("--tolerance", type=float, help="width error that counts as held, in %%")
+    parser.add_argument("--flag", action="store_true", help="print the range flag")
+    parser.add_argument("--hold", type=int, default=16, help="boost pulses and phi2 starts needed after cal_done")
     options = parser.parse_args(argv)
+    if options.tolerance is None and not options.flag:
+        parser.error("nothing to measure: give --tolerance, --flag or both")
     path = options.data or Path(os.environ["SIGNOFF_DIR"], "calib.txt")
+    waves = read(path)
 
-    error, lock = measure(read(path), options.tolerance, options.hold)
-    print(f"width_error_pct = {error:.4g}")
-    if math.isnan(lock):
-        print(f"calib.py: the boost width never held within {options.tolerance:g}% after cal_done", file=sys.stderr)
-    print(f"lock_clocks = {lock:g}")
+    if options.tolerance is not None:
+        error, lock = measure(waves, options.tolerance, options.hold)
+        print(f"width_error_pct = {error:.4g}")
+        if math.isnan(lock):
+            print(f"calib.py: the boost width never held within {options.tolerance:g}% after cal_done", file=sys.stderr)
+        print(f"lock_clocks = {lock:g}")
+
+    if options.flag:
+        print(f"range_flag = {range_flag(waves, options.hold):g}")
 
 
 if __name__ == "__main__":

@@ -38,26 +38,27 @@ rhsm  hsm_src hsm 50
 * --------------------------------------------------------------------------
 * timer and its loads
 * --------------------------------------------------------------------------
-xdut vdd 0 vbn phi1 phi1_b phi2 phi2_b rst_n hsm boost cal_done boost_timer
+xdut vdd 0 vbn phi1 phi1_b phi2 phi2_b rst_n hsm boost cal_done cal_out_of_range boost_timer
 
 * boost drives the amplifier's bias switches, about 50 fF until that net is drawn
 cboost boost 0 50f
 
-* cal_done drives one logic input
-xdone cal_done 0 0 vdd vdd done_seen sky130_fd_sc_hd__inv_1
+* cal_done and the range flag drive one logic input each
+xdone  cal_done         0 0 vdd vdd done_seen  sky130_fd_sc_hd__inv_1
+xrange cal_out_of_range 0 0 vdd vdd range_seen sky130_fd_sc_hd__inv_1
 
 * --------------------------------------------------------------------------
 * measurements
 * --------------------------------------------------------------------------
 * Timer current over ten whole periods after lock, bias diode excluded.
 .control
-save v(phi1) v(phi2) v(rst_n) v(boost) v(cal_done) v(fraction) i(vdd)
+save v(phi1) v(phi2) v(rst_n) v(boost) v(cal_done) v(cal_out_of_range) v(fraction) i(vdd)
 tran 20p 2.65u 0 0.2n
 meas tran idd avg i(vdd) from=1.6u to=2.6u
 let supply_ua = -idd * 1e6
 print supply_ua
 set wr_singlescale
 set wr_vecnames
-wrdata calib.txt v(phi1) v(phi2) v(rst_n) v(boost) v(cal_done) v(fraction)
+wrdata calib.txt v(phi1) v(phi2) v(rst_n) v(boost) v(cal_done) v(cal_out_of_range) v(fraction)
 .endc
 .end

@@ -86,6 +86,10 @@ ecm  dcc 0 vol='v(xdut.vcmref) + 0.5*(v(outp) + v(outn)) - v(vcm)'
 lcm  dcc xdut.ctrl 1G
 
 .control
+* loop gain tables
+set wr_singlescale
+set wr_vecnames
+
 * slew state (boost high) and settle state (boost low), each at mid-scale
 * and at the top code, where side p has all six halves on the PMOS
 * switches to vrefp
@@ -94,6 +98,7 @@ let pm_slew = vector(2)
 let pm_settle = vector(2)
 let ugf_slew = vector(2)
 let ugf_settle = vector(2)
+let feedback = vector(2)
 foreach code 0 1
   if $code = 1
     alter @vt4[dc] = $&vdd_level
@@ -110,6 +115,13 @@ foreach code 0 1
     alter @vin[acphase] = 180
     ac dec 40 1k 10g
     set series = $curplot
+    * feedback factor of the network as netlisted, at mid-scale, where the
+    * amplifier gain makes its input current negligible
+    if $code = 0
+      let feedback_now = mag((v(sump) - v(sumn))/(v(outp) - v(outn)))
+      meas ac feedback_1meg find feedback_now at=1e6
+      let feedback[0] = feedback_1meg
+    end
     alter @vip[acmag] = 0
     alter @vin[acmag] = 0
     alter @iip[acmag] = 1
@@ -134,6 +146,14 @@ foreach code 0 1
     let ret = (y12 + y21)/(y11 + y22)
     let ret_db = db(ret)
     let ret_ph = 180/pi*cph(ret)
+    * loop gain at mid-scale
+    if $code = 0
+      if $state = 1
+        wrdata loop_slew.dat ret_db ret_ph
+      else
+        wrdata loop_settle.dat ret_db ret_ph
+      end
+    end
     meas ac f_cross when ret_db=0
     meas ac p_cross find ret_ph at=f_cross
     if $state = 1
@@ -155,5 +175,7 @@ let ugf_slew_mhz = ugf_slew[0]
 let ugf_settle_mhz = ugf_settle[0]
 print pm_slew_mid_deg pm_slew_top_deg pm_settle_mid_deg pm_settle_top_deg
 print ugf_slew_mhz ugf_settle_mhz
+let feedback_factor = feedback[0]
+print feedback_factor
 .endc
 .end

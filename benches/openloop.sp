@@ -32,6 +32,23 @@ foreach level 0 0.8 -0.8
   ac lin 1 1 1
 end
 
+* supply of the amplifier in each state, balanced, bias current included:
+* slew first, as the gain runs leave it, then nominal and settle
+alter vod dc = 0
+op
+let supply_slew_ua = -@vdd[i]*1e6
+print supply_slew_ua
+alter @vhsm[dc] = 0
+alter @vbst[dc] = 0
+op
+let supply_nominal_ua = -@vdd[i]*1e6
+print supply_nominal_ua
+let vdd_now = @vdd[dc]
+alter @vhsm[dc] = $&vdd_now
+op
+let supply_settle_ua = -@vdd[i]*1e6
+print supply_settle_ua
+
 * each gain by state and output level; amp_figures.py takes the least
 let gain_settle_bal_db  = db((ac1.v(outp) - ac1.v(outn))/(ac1.v(inp) - ac1.v(inn)))
 let gain_settle_pos_db  = db((ac2.v(outp) - ac2.v(outn))/(ac2.v(inp) - ac2.v(inn)))

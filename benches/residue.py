@@ -109,6 +109,20 @@ def drawn_ratios(path=MDAC):
     return 0.5 * (gains[0] + gains[1]), 0.5 * (weights[0] + weights[1])
 
 
+def drawn_half_area(path=MDAC):
+    """Area (um2) of one MIM half; every half of the array is drawn alike."""
+    pattern = re.compile(r"^x(?:cf[ab]|cd[1-6])[pn]\s+\S+\s+\S+\s+sky130_fd_pr__cap_mim_m3_1\s+w=([\d.]+)\s+l=([\d.]+)",
+                         re.IGNORECASE)
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path}: no MDAC netlist")
+    matches = [pattern.match(line) for line in path.read_text().splitlines()]
+    areas = {float(match.group(1)) * float(match.group(2)) for match in matches if match}
+    if len(areas) != 1:
+        raise MeasurementError(f"{path}: MIM halves of areas {sorted(areas)}")
+    return areas.pop()
+
+
 # --------------------------------------------------------------------------
 # conversions
 # --------------------------------------------------------------------------

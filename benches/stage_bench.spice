@@ -17,7 +17,8 @@ rhsm  hsm_s hsm 50
 
 * stage
 xdut vdd 0 vinp vinn vrefp vrefn vrefp_adc vrefn_adc vcm ibias
-+ phi1 phi2 rst_n hsm vresp vresn dout1 dout2 dout3 dout4 dout5 dout6 cal_done tavboost_stage
++ phi1 phi2 rst_n hsm vresp vresn dout1 dout2 dout3 dout4 dout5 dout6 cal_done cal_out_of_range
++ tavboost_stage
 
 * next stage and back end, on a supply of their own so stage power is apart
 bvddl vddl 0 v=v(vdd_s)
@@ -30,6 +31,7 @@ cd4 dout4 0 10f
 cd5 dout5 0 10f
 cd6 dout6 0 10f
 ccal cal_done 0 10f
+crange cal_out_of_range 0 10f
 
 * recorded nets
 .save v(vinp) v(vinn) v(vresp) v(vresn) v(vdd) v(vdd_s) v(vrefp_s) v(vrefn_s)

@@ -22,8 +22,8 @@ set_input_delay -max 97.8 -clock phi1 [get_ports early]
 set_input_delay -min 97.5 -clock phi1 [get_ports early]
 
 # The trim lines must settle within phi1, before phi2 starts the chain at 52.5 ns.
-set_output_delay -max 50 -clock phi1 [get_ports {trim[*] trim_probe[*] cal_done}]
-set_output_delay -min 0 -clock phi1 [get_ports {trim[*] trim_probe[*] cal_done}]
+set_output_delay -max 50 -clock phi1 [get_ports {trim[*] trim_probe[*] cal_done cal_out_of_range}]
+set_output_delay -min 0 -clock phi1 [get_ports {trim[*] trim_probe[*] cal_done cal_out_of_range}]
 
 # rst_n is asynchronous and released through the synchroniser; a bound keeps
 # its assertion path from growing.

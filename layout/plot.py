@@ -2,7 +2,7 @@
 # ==========================================================================
 # plot.py               picture of the drawn amplifier leaves
 # ==========================================================================
-"""Writes doc/amplifier_layout.png (generated, make layout-plot) from build/layout/*.gds."""
+"""Renders build/layout/*.gds to build/layout/amplifier_layout.png; doc/plots.py frames it for doc/."""
 import os
 import sys
 from pathlib import Path
@@ -49,7 +49,7 @@ def main():
     box = top.dbbox()
     width = int(box.width() * PIXELS_PER_UM)
     height = int(box.height() * PIXELS_PER_UM)
-    output = ROOT / "doc" / "amplifier_layout.png"
+    output = ROOT / "build" / "layout" / "amplifier_layout.png"
     view.save_image(str(output), width, height)
     print(f"wrote {output} ({width} x {height})")
     return 0

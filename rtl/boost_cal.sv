@@ -9,7 +9,8 @@ module boost_cal (
     input  logic       early,
     output logic [4:0] trim,
     output logic [4:0] trim_probe,
-    output logic       cal_done
+    output logic       cal_done,
+    output logic       cal_out_of_range
 );
 
     // trim drives the cells up to N/2, which hold tap k; trim_probe drives the
@@ -17,7 +18,7 @@ module boost_cal (
     // a code away, so one early/late answer tells which code is nearest without
     // touching the boost pulse.
 
-    typedef enum logic [1:0] {SEARCH, NEAREST, TRACK} phase_t;
+    typedef enum logic [1:0] {SEARCH, NEAREST, BOTTOM, TRACK} phase_t;
 
     typedef struct packed {
         phase_t     phase;
@@ -25,8 +26,9 @@ module boost_cal (
         logic [4:0] trim;
         logic [4:0] probe;
         logic [3:0] count;
-        logic       vote_up;
+        logic       early_up;
         logic       done;
+        logic       out_of_range;
     } state_t;
 
     // tracking period of 16 clocks, the counter wraps
@@ -35,19 +37,23 @@ module boost_cal (
     localparam logic [3:0] PROBE_DOWN = 4'd14;
     localparam logic [3:0] DECIDE     = 4'd15;
 
-    // phase, mask, trim, probe, count, vote_up, done
-    localparam state_t START = {SEARCH, 5'b10000, 5'b10000, 5'b10000, 4'd0, 1'b0, 1'b0};
+    // phase, mask, trim, probe, count, early_up, done, out_of_range
+    localparam state_t START = {SEARCH, 5'b10000, 5'b10000, 5'b10000, 4'd0, 1'b0, 1'b0, 1'b0};
 
     // ----------------------------------------------------------------------
     // one clock of the calibration, for a given answer of the phase detector
     // ----------------------------------------------------------------------
+    // Only an answer of the whole chain at code 0 or 31 (trim_probe equal to
+    // trim) can set the range flag. A probe half a code inside an end never does.
     function automatic state_t advance(input state_t now, input logic answer);
         state_t     next;
         logic [4:0] kept;
+        logic       vote_up;
         logic       vote_down;
 
         next      = now;
         kept      = answer ? now.trim : (now.trim & ~now.mask);
+        vote_up   = (now.trim != TOP) && now.early_up;
         vote_down = (now.trim != 5'd0) && !answer;
 
         case (now.phase)
@@ -69,9 +75,22 @@ module boost_cal (
             NEAREST: begin
                 if (now.trim != TOP && answer) next.trim = now.trim + 5'd1;
                 next.probe = next.trim;
-                next.done  = 1'b1;
                 next.count = 4'd0;
-                next.phase = TRACK;
+                if (now.trim == 5'd0 && !answer) begin
+                    next.phase = BOTTOM;
+                end else begin
+                    next.out_of_range = (now.trim == TOP) && answer;
+                    next.done         = 1'b1;
+                    next.phase        = TRACK;
+                end
+            end
+
+            // Code 0 itself was never tried by the search, so the whole chain
+            // runs once at code 0 before cal_done, which then rises at clock 9.
+            BOTTOM: begin
+                next.out_of_range = !answer;
+                next.done         = 1'b1;
+                next.phase        = TRACK;
             end
 
             // one probe up and one down every 16 clocks, one code at most
@@ -80,13 +99,17 @@ module boost_cal (
                 case (now.count)
                     PROBE_UP: next.probe = (now.trim == TOP) ? now.trim : now.trim + 5'd1;
                     PROBE_DOWN: begin
-                        next.vote_up = (now.trim != TOP) && answer;
-                        next.probe   = (now.trim == 5'd0) ? now.trim : now.trim - 5'd1;
+                        next.early_up = answer;
+                        next.probe    = (now.trim == 5'd0) ? now.trim : now.trim - 5'd1;
                     end
                     DECIDE: begin
-                        if (now.vote_up && !vote_down) next.trim = now.trim + 5'd1;
-                        else if (vote_down && !now.vote_up) next.trim = now.trim - 5'd1;
+                        if (vote_up && !vote_down) next.trim = now.trim + 5'd1;
+                        else if (vote_down && !vote_up) next.trim = now.trim - 5'd1;
                         next.probe = next.trim;
+
+                        // at an end both probes are the whole chain at that code
+                        next.out_of_range = (now.trim == TOP && next.trim == TOP && now.early_up)
+                                         || (now.trim == 5'd0 && next.trim == 5'd0 && !answer);
                     end
                     default: ;
                 endcase
@@ -124,5 +147,7 @@ module boost_cal (
     assign trim       = state.trim;
     assign trim_probe = state.probe;
     assign cal_done   = state.done;
+
+    assign cal_out_of_range = state.out_of_range;
 
 endmodule

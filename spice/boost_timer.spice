@@ -1,7 +1,7 @@
 * ==========================================================================
 * boost_timer.spice     self-calibrating boost pulse timer
 * ==========================================================================
-.subckt boost_timer vdd vss vbn phi1 phi1_b phi2 phi2_b rst_n hsm boost cal_done
+.subckt boost_timer vdd vss vbn phi1 phi1_b phi2 phi2_b rst_n hsm boost cal_done cal_out_of_range
 
 * --------------------------------------------------------------------------
 * starve bias
@@ -72,8 +72,9 @@ cwearly early vss 10f
 * their delays are set near a gate delay instead of the 1 ns default, and
 * every output reaches the analog side through kit inverters.
 alogic_in  [phi1 rst_n early] [clk_d rst_d early_d] timer_sense
-alogic     [clk_d rst_d early_d] [a4_d a3_d a2_d a1_d a0_d b4_d b3_d b2_d b1_d b0_d done_d] timer_logic
-alogic_out [a4_d a3_d a2_d a1_d a0_d b4_d b3_d b2_d b1_d b0_d done_d] [a4_l a3_l a2_l a1_l a0_l b4_l b3_l b2_l b1_l b0_l done_l] timer_drive
+alogic     [clk_d rst_d early_d] [a4_d a3_d a2_d a1_d a0_d b4_d b3_d b2_d b1_d b0_d done_d range_d] timer_logic
+alogic_out [a4_d a3_d a2_d a1_d a0_d b4_d b3_d b2_d b1_d b0_d done_d range_d]
++ [a4_l a3_l a2_l a1_l a0_l b4_l b3_l b2_l b1_l b0_l done_l range_l] timer_drive
 .model timer_sense adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
 .model timer_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/boost_cal.vvp"] delay=50p
 .model timer_drive dac_bridge out_low=0 out_high={vdd} t_rise=0.1n t_fall=0.1n
@@ -101,6 +102,8 @@ xb0_1 b0_l vss vss vdd vdd b0_n sky130_fd_sc_hd__inv_1
 xb0_2 b0_n vss vss vdd vdd tb0  sky130_fd_sc_hd__inv_2
 xdone_1 done_l vss vss vdd vdd done_n   sky130_fd_sc_hd__inv_1
 xdone_2 done_n vss vss vdd vdd cal_done sky130_fd_sc_hd__inv_2
+xrange_1 range_l vss vss vdd vdd range_n sky130_fd_sc_hd__inv_1
+xrange_2 range_n vss vss vdd vdd cal_out_of_range sky130_fd_sc_hd__inv_2
 
 * trim lines run the length of the chain
 cwta4 ta4 vss 10f
@@ -113,5 +116,6 @@ cwtb3 tb3 vss 10f
 cwtb2 tb2 vss 10f
 cwtb1 tb1 vss 10f
 cwtb0 tb0 vss 10f
-cwdone cal_done vss 10f
+cwdone  cal_done vss 10f
+cwrange cal_out_of_range vss 10f
 .ends

@@ -9,17 +9,18 @@ module boost_cal_reset_tb;
     logic       rst_n = 1'bx;
     logic       early = 1'bx;
     logic [4:0] trim, trim_probe;
-    logic       cal_done;
+    logic       cal_done, cal_out_of_range;
 
     int unknowns = 0;
 
-    boost_cal dut (.clk, .rst_n, .early, .trim, .trim_probe, .cal_done);
+    boost_cal dut (.clk, .rst_n, .early, .trim, .trim_probe, .cal_done, .cal_out_of_range);
 
     task automatic count_unknowns(input string when);
         // reduction XOR rather than $isunknown, which Icarus gets wrong on a concatenation
-        if ((^{trim, trim_probe, cal_done}) === 1'bx) begin
+        if ((^{trim, trim_probe, cal_done, cal_out_of_range}) === 1'bx) begin
             unknowns++;
-            $display("UNKNOWN %s at %0t: trim %b probe %b cal_done %b", when, $time, trim, trim_probe, cal_done);
+            $display("UNKNOWN %s at %0t: trim %b probe %b cal_done %b out of range %b",
+                     when, $time, trim, trim_probe, cal_done, cal_out_of_range);
         end
     endtask
 

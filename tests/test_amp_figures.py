@@ -31,7 +31,7 @@ def test_missing_figure_fails():
 def loop_output(slew_mid, slew_top, settle_mid, settle_top):
     return (f"pm_slew_mid_deg = {slew_mid}\npm_slew_top_deg = {slew_top}\n"
             f"pm_settle_mid_deg = {settle_mid}\npm_settle_top_deg = {settle_top}\n"
-            "ugf_slew_mhz = 71.2\nugf_settle_mhz = 60.5\n")
+            "ugf_slew_mhz = 71.2\nugf_settle_mhz = 60.5\nfeedback_factor = 0.212\n")
 
 
 @pytest.mark.parametrize("slew, settle", [((80.0, 40.0), (82.0, 41.0)), ((40.0, 80.0), (41.0, 82.0))])
@@ -41,11 +41,20 @@ def test_loop_takes_the_worse_code_in_both_orders(slew, settle):
     assert found["pm_settle_deg"] == 41.0
     assert found["ugf_slew_mhz"] == 71.2
     assert found["ugf_settle_mhz"] == 60.5
+    assert found["feedback_factor"] == 0.212
 
 
 def test_loop_keeps_the_states_apart():
     found = amp_figures.loop_figures(loop_output(70.0, 75.0, 50.0, 55.0))
     assert (found["pm_slew_deg"], found["pm_settle_deg"]) == (70.0, 50.0)
+
+
+@pytest.mark.parametrize("line, value", [("feedback_factor = 0.212\n", ""), ("feedback_factor = 0.212", "feedback_factor = 4.7"),
+                                         ("feedback_factor = 0.212", "feedback_factor = -0.212")])
+def test_loop_feedback_missing_or_impossible_fails(line, value):
+    output = loop_output(80.0, 79.0, 82.0, 83.0).replace(line, value)
+    with pytest.raises(amp_figures.FigureError):
+        amp_figures.loop_figures(output)
 
 
 def test_loop_without_the_top_code_fails():
@@ -152,6 +161,157 @@ def test_headroom_without_a_state_fails():
 
 
 # --------------------------------------------------------------------------
+# noise
+# --------------------------------------------------------------------------
+
+def noise_output(slew, settle, first=2.0, last=4.0):
+    return ("contributor lines and other noise\n"
+            f"noise_out_slew_uv = {slew}\nnoise_out_settle_uv = {settle}\n"
+            f"noise_first_decade_pct = {first}\nnoise_last_decade_pct = {last}\n")
+
+
+@pytest.fixture
+def drawn_gain(monkeypatch):
+    monkeypatch.setattr(amp_figures.residue, "drawn_ratios", lambda: (4.0, None))
+
+
+@pytest.mark.parametrize("slew, settle", [(800.0, 1000.0), (1000.0, 800.0)])
+def test_noise_keeps_the_states_apart_in_both_orders(drawn_gain, slew, settle):
+    found = amp_figures.noise_figures(noise_output(slew, settle))
+    assert found["noise_out_slew_uv"] == slew
+    assert found["noise_out_settle_uv"] == settle
+    assert found["noise_in_slew_uv"] == pytest.approx(slew / 4)
+    assert found["noise_in_settle_uv"] == pytest.approx(settle / 4)
+
+
+def test_noise_divides_by_the_drawn_gain(monkeypatch):
+    monkeypatch.setattr(amp_figures.residue, "drawn_ratios", lambda: (5.0, None))
+    found = amp_figures.noise_figures(noise_output("9.0e+02", "1.0e+03"))
+    assert found["noise_in_slew_uv"] == pytest.approx(180.0)
+    assert found["noise_in_settle_uv"] == pytest.approx(200.0)
+
+
+def test_noise_without_a_drawn_gain_fails(monkeypatch):
+    def no_netlist():
+        raise amp_figures.residue.MeasurementError("no MDAC netlist")
+    monkeypatch.setattr(amp_figures.residue, "drawn_ratios", no_netlist)
+    with pytest.raises(amp_figures.FigureError):
+        amp_figures.noise_figures(noise_output(800.0, 1000.0))
+
+
+@pytest.mark.parametrize("old, new", [
+    ("noise_out_settle_uv = 1000.0\n", ""),
+    ("noise_last_decade_pct = 4.0\n", ""),
+    ("noise_out_settle_uv = 1000.0", "noise_out_settle_uv = 10x0.0"),
+    ("noise_out_slew_uv = 800.0", "noise_out_slew_uv = nan"),
+    ("noise_out_slew_uv = 800.0", "noise_out_slew_uv = -800.0"),
+    ("noise_out_slew_uv = 800.0", "noise_out_slew_uv = 0"),
+    ("noise_first_decade_pct = 2.0", "noise_first_decade_pct = 25.0"),
+    ("noise_last_decade_pct = 4.0", "noise_last_decade_pct = 25.0"),
+])
+def test_noise_missing_garbled_or_unconverged_fails(drawn_gain, old, new):
+    output = noise_output(800.0, 1000.0)
+    assert old in output
+    with pytest.raises(amp_figures.FigureError):
+        amp_figures.noise_figures(output.replace(old, new))
+
+
+NETLIST = """noise test
+xdut vdd 0 a b amplifier
+rvdd vdd_s vdd 0.5
+.subckt amplifier vdd vss a b
+xcore vdd vss a b amp_core m=1
+.ends
+.subckt amp_core vdd vss a b
+X1 fp vbn1 vss vss sky130_fd_pr__nfet_01v8 ad='int((nf+1)/2) * W/nf * 0.29'
++ w=2 l=1
+X2 vss vbn1 fp vss sky130_fd_pr__nfet_01v8 w=2 l=1
+X3 a b vss sky130_fd_pr__res_high_po_1p41 l=3.2
+.ends
+"""
+
+
+def listing(finger_uv, supply_uv, total_uv):
+    # two fingers of one sink, a poly resistor of two parts and a bench resistor
+    rows = [("onoise_total", total_uv),
+            ("onoise_total.m.xdut.xcore.x1.msky130_fd_pr__nfet_01v8", finger_uv),
+            ("onoise_total.m.xdut.xcore.x1.msky130_fd_pr__nfet_01v8.id", finger_uv),
+            ("onoise_total.m.xdut.xcore.x2.msky130_fd_pr__nfet_01v8", finger_uv),
+            ("onoise_total_r.xdut.xcore.x3.x0.rbody", 0.6),
+            ("onoise_total_r.xdut.xcore.x3.x0.rbody_thermal", 0.6),
+            ("onoise_total_r.xdut.xcore.x3.x0.rhead", 0.8),
+            ("onoise_total_rvdd", supply_uv),
+            ("onoise_total_rvdd_thermal", supply_uv),
+            ("inoise_total_rvdd", 1e3)]
+    return "\n".join(f"{name} = {value * 1e-6:.10e}" for name, value in rows) + "\n"
+
+
+SINK = "xdut.xcore nfet_01v8 gate vbn1 channel fp-vss"
+POLY = "xdut.xcore res_high_po_1p41 a-b-vss"
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_contributions_group_fingers_largest_first(reverse):
+    text = listing(2.0, 4.0, 5.0)
+    if reverse:
+        text = "\n".join(text.splitlines()[::-1])
+    found = amp_figures.noise_contributions(text, NETLIST)
+    assert [(label, count) for label, _, count in found] == [("rvdd", 1), (SINK, 2), (POLY, 1)]
+    assert [value for _, value, _ in found] == pytest.approx([4.0, 8 ** 0.5, 1.0])
+
+
+def test_contributions_largest_in_the_other_order():
+    found = amp_figures.noise_contributions(listing(3.0, 0.5, 19.25 ** 0.5), NETLIST)
+    assert [label for label, _, _ in found] == [SINK, POLY, "rvdd"]
+    assert found[0][1] == pytest.approx(18 ** 0.5)
+
+
+def test_contributions_without_a_netlist_keep_the_paths():
+    found = amp_figures.noise_contributions(listing(2.0, 4.0, 5.0))
+    assert "xdut.xcore.x1.msky130_fd_pr__nfet_01v8" in [label for label, _, _ in found]
+
+
+@pytest.mark.parametrize("old, new", [
+    ("onoise_total_rvdd = 4", "onoise_total_rvdd = -4"),
+    ("onoise_total_rvdd = 4.0000000000e-06", "onoise_total_rvdd = nan"),
+    ("onoise_total_rvdd = 4.0000000000e-06", "onoise_total_rvdd = 4.0e-06 V"),
+    ("onoise_total = 5", "onoise_total = 9"),
+    ("onoise_total = 5.0000000000e-06\n", ""),
+])
+def test_contributions_negative_garbled_or_unbalanced_fail(old, new):
+    text = listing(2.0, 4.0, 5.0)
+    assert old in text
+    with pytest.raises(amp_figures.FigureError):
+        amp_figures.noise_contributions(text.replace(old, new), NETLIST)
+
+
+def noise_folder(folder):
+    (folder / "run.log").write_text(noise_output(900.0, 940.0))
+    (folder / "run.sp").write_text(NETLIST)
+    (folder / "cells.spice").write_text("* cells\n")
+    for state in ("slew", "settle"):
+        (folder / f"noise_contributions_{state}.txt").write_text(listing(2.0, 4.0, 5.0))
+
+
+def test_main_prints_noise_and_contributors(tmp_path, monkeypatch, capsys, drawn_gain):
+    noise_folder(tmp_path)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert amp_figures.main(["amp_figures.py", "noise"]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    printed = dict(line.split(" = ") for line in lines if " = " in line)
+    assert float(printed["noise_in_settle_uv"]) == 235.0
+    assert sum(line.startswith("contributor slew") for line in lines) == 3
+    assert any(line.startswith("contributor settle") and SINK in line for line in lines)
+
+
+def test_main_noise_without_contributions_fails(tmp_path, monkeypatch, capsys, drawn_gain):
+    noise_folder(tmp_path)
+    (tmp_path / "noise_contributions_settle.txt").unlink()
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert amp_figures.main(["amp_figures.py", "noise"]) == 1
+
+
+# --------------------------------------------------------------------------
 # post script
 # --------------------------------------------------------------------------
 
@@ -171,4 +331,4 @@ def test_main_fails_without_a_log(tmp_path, monkeypatch, capsys):
 
 
 def test_main_unknown_bench(capsys):
-    assert amp_figures.main(["amp_figures.py", "noise"]) == 2
+    assert amp_figures.main(["amp_figures.py", "stair"]) == 2

@@ -30,8 +30,9 @@ def square(time, starts, widths):
     return wave
 
 
-def write(path, widths, done_period=8, release=120e-9, fraction=0.125, invert_boost=False):
-    """A record of len(widths) periods; widths[n] is the boost width in period n."""
+def write(path, widths, done_period=8, release=120e-9, fraction=0.125, invert_boost=False, flag=None):
+    """A record of len(widths) periods; widths[n] is the boost width in period n,
+    and flag[n] the level of the range flag from 1 ns into period n, as a share of VDD."""
     periods = len(widths)
     time = np.arange(0, periods * PERIOD, STEP)
     starts = [n * PERIOD for n in range(periods)]
@@ -42,7 +43,11 @@ def write(path, widths, done_period=8, release=120e-9, fraction=0.125, invert_bo
         boost = VDD - boost
     rst_n = VDD * np.clip((time - release) / EDGE + 0.5, 0, 1)
     cal_done = VDD * np.clip((time - done_period * PERIOD - 1e-9) / EDGE + 0.5, 0, 1)
-    columns = [time, phi1, phi2, rst_n, boost, cal_done, np.full_like(time, fraction)]
+    levels = np.zeros(periods) if flag is None else np.asarray(flag, dtype=float)
+    out_of_range = np.full_like(time, VDD * levels[0])
+    for start, change in zip(starts[1:], np.diff(levels)):
+        out_of_range += VDD * change * np.clip((time - start - 1e-9) / EDGE + 0.5, 0, 1)
+    columns = [time, phi1, phi2, rst_n, boost, cal_done, out_of_range, np.full_like(time, fraction)]
     lines = [" ".join(calib.COLUMNS)] + [" ".join(f"{value:.9e}" for value in row) for row in zip(*columns)]
     path.write_text("\n".join(lines) + "\n")
     return path
@@ -145,3 +150,87 @@ def test_no_cal_done_fails(tmp_path):
 def test_short_record_fails(tmp_path):
     path = write(tmp_path / "a.txt", [TARGET] * 12)
     assert run(path, "--tolerance", "15").returncode != 0
+
+
+# -----------------------------------------------------------------------------
+# Range flag
+# -----------------------------------------------------------------------------
+
+def flag_of(path, *options):
+    done = run(path, "--flag", *options)
+    assert done.returncode == 0, done.stderr
+    values = [line.split(" = ")[1] for line in done.stdout.splitlines() if line.startswith("range_flag = ")]
+    assert len(values) == 1
+    return float(values[0])
+
+
+def test_flag_high_after_cal_done(tmp_path):
+    # high from the clock of cal_done on, 20 phi2 starts after it
+    flag = [0] * 8 + [1] * 20
+    assert flag_of(write(tmp_path / "a.txt", [TARGET] * 28, flag=flag)) == 1
+
+
+def test_flag_low_in_range(tmp_path):
+    assert flag_of(write(tmp_path / "a.txt", [TARGET] * 28)) == 0
+
+
+def test_flag_share_of_clocks(tmp_path):
+    # high on 5 of the 20 phi2 starts after cal_done
+    flag = [0] * 23 + [1] * 5
+    assert flag_of(write(tmp_path / "a.txt", [TARGET] * 28, flag=flag)) == pytest.approx(0.25)
+
+
+def test_flag_before_cal_done_is_not_counted(tmp_path):
+    # high while searching and low from cal_done on, the reverse of a flagged run
+    flag = [1] * 8 + [0] * 20
+    assert flag_of(write(tmp_path / "a.txt", [TARGET] * 28, flag=flag)) == 0
+
+
+def test_flag_at_no_logic_level_counts_half(tmp_path):
+    flag = [0] * 8 + [0.5] * 20
+    assert flag_of(write(tmp_path / "a.txt", [TARGET] * 28, flag=flag)) == pytest.approx(0.5)
+
+
+def test_flag_alone_prints_no_width(tmp_path):
+    done = run(write(tmp_path / "a.txt", [2 * TARGET] * 28), "--flag")
+    assert done.returncode == 0
+    assert "width_error_pct" not in done.stdout and "range_flag = 0" in done.stdout
+
+
+def test_width_and_flag_together(tmp_path):
+    done = run(write(tmp_path / "a.txt", [TARGET] * 28, flag=[0] * 8 + [1] * 20), "--tolerance", "15", "--flag")
+    assert done.returncode == 0
+    assert "lock_clocks = 7" in done.stdout and "range_flag = 1" in done.stdout
+
+
+def test_nothing_to_measure_fails(tmp_path):
+    assert run(write(tmp_path / "a.txt", [TARGET] * 28)).returncode != 0
+
+
+def test_flag_without_cal_done_fails(tmp_path):
+    path = write(tmp_path / "a.txt", [TARGET] * 28, done_period=40, flag=[1] * 28)
+    assert run(path, "--flag").returncode != 0
+
+
+def test_flag_short_record_fails(tmp_path):
+    # 12 phi2 starts after cal_done, 16 needed
+    path = write(tmp_path / "a.txt", [TARGET] * 20, flag=[1] * 20)
+    assert run(path, "--flag").returncode != 0
+
+
+def test_flag_column_missing_fails(tmp_path):
+    path = write(tmp_path / "a.txt", [TARGET] * 28, flag=[1] * 28)
+    path.write_text(path.read_text().replace("v(cal_out_of_range)", "v(other)", 1))
+    assert run(path, "--flag").returncode != 0
+
+
+def test_flag_garbled_fails(tmp_path):
+    path = write(tmp_path / "a.txt", [TARGET] * 28, flag=[1] * 28)
+    lines = path.read_text().split("\n")
+    lines[2000] = " ".join(lines[2000].split()[:-2])
+    path.write_text("\n".join(lines))
+    assert run(path, "--flag").returncode != 0
+
+
+def test_flag_missing_file_fails(tmp_path):
+    assert run(tmp_path / "absent.txt", "--flag").returncode != 0
