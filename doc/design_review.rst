@@ -47,7 +47,7 @@ holds only without its reserve).
      - blocking
      - I2 >= (I_tail,boost/2)(1 + CL/Cc) in the slew state. The model takes
        each state's slew rate from a transistor run.
-     - speedup, model bench (not built yet)
+     - speedup, model bench at every corner
    * - R4
      - Boosting the tail and folding sources alone leaves 20 uA of
        common-mode surplus per side or starves the slewing side's cascode.
@@ -96,7 +96,7 @@ holds only without its reserve).
        run at 85 C is 18% short.
      - margin
      - A nearest-code final step, and tracking by one code after cal_done.
-     - calib, and the crossing run (not built yet)
+     - calib, and the cold-then-hot run (make cold-then-hot)
    * - R11
      - A slow-ramp offset bench takes 126 to 252 CPU minutes for 20 samples.
      - blocking
@@ -110,7 +110,7 @@ holds only without its reserve).
      - margin
      - The agreement step runs without kT/C, mismatch and offset. The SNDR
        run keeps them.
-     - model bench (not built yet)
+     - model bench at every corner
    * - S1
      - The phi1 output short leaves the first-stage outputs free, so each
        Miller capacitor keeps the previous residue (ro1 decays it over about
@@ -137,8 +137,10 @@ holds only without its reserve).
        offset is common to every code and the redundancy carries it. A
        mismatch bench prints the offset-free error and the residue offset,
        each with its own row over 10 samples, the offset bound derived from
-       the redundancy left beside the comparators' 40 mV.
-     - mismatch at tt, 10 samples
+       the redundancy left beside the comparators' 40 mV. The model draws
+       a residue offset whose sigma comes from four mismatch samples of the
+       same deck at its corner.
+     - mismatch at tt, 10 samples, and the model bench
    * - D2
      - loop.sp put 110 fF on each summing node and had no DAC, flip or
        top-plate switch, so the margin missed the switch resistance.
@@ -157,9 +159,10 @@ holds only without its reserve).
    * - D4
      - The README's noise figure came from no bench.
      - margin
-     - Not built yet. The noise bench and its place in the model are listed
-       as open.
-     - signoff/pending
+     - benches/noise.sp runs .noise on the amplifier in its closed amplify
+       network in both boost states. The model adds the settle state's
+       output noise to kT/C in its SNDR record.
+     - noise bench and model bench at every corner
    * - D5
      - The bootswitch bodies sit on a switched node with no isolated well in
        the netlist.
@@ -172,8 +175,11 @@ holds only without its reserve).
      - A replica out of the trim range ends the search at code 0 or 31
        without a flag.
      - reliability
-     - Not built yet, listed as open.
-     - signoff/pending
+     - boost_cal asserts cal_out_of_range when the search ends on code 0
+       or 31 with the phase detector still asking for more, and tracking
+       updates it. It is a port of tavboost_stage.
+     - logic bench end cases, calib and calib_range at every corner,
+       fault range_sense
    * - D7
      - The open-loop gain was measured in the settle state only.
      - margin

@@ -242,6 +242,25 @@ and its fix, in the order it was met.
    The flow took 10 to 12 CPU minutes. abc with TMPDIR=/tmp, plain
    placement, 20% utilisation and 2 threads bring it to about 4 minutes.
 
+4.8 Code 0 never tried by the search
+   The search tries codes 16, 8, 4, 2 and 1, and the nearest-code probe sits
+   half a code above, so no answer covers code 0 alone. A range flag taken
+   from a late answer at that probe was high for a replica at code 0.3,
+   which lies inside the range (logic bench, 8 failures). When the search
+   ends on code 0 with a late answer, one more clock now runs the whole
+   chain at code 0, and cal_done rises at clock 9 in that case.
+
+4.9 Tracking dropped the answer at code 31
+   At code 31 the up probe is the whole chain at 31, but the tracking vote
+   kept only "early and below 31", so the answer that the range flag needs
+   was lost. The raw answer is now stored and the vote is formed on the
+   decision clock.
+
+4.10 Fault patch context moved by a realigned block
+   Realigning the output assignments for the new port put the early_sense
+   fault patch out of context (it applied only with fuzz). The new
+   assignment stands apart, so every fault patch applies exactly.
+
 5 Review repairs on the schematic
 ---------------------------------
 
@@ -476,3 +495,55 @@ and its fix, in the order it was met.
    these benches now sets nodes near their balanced levels before the
    operating point. The nodeset that serves openloop failed the
    amplifier-alone loop, which keeps its own shorter set.
+
+9 Model and noise
+-----------------
+
+9.1 Reference taken as half its value
+   The first model bench read the reference as half the differential
+   vrefp - vrefn of the stage record, so its thresholds and DAC steps were
+   half their size and the SNDR came out at 13.8 dB at tt. The model's vref
+   is the whole 0.8 V difference, which is half the full scale.
+
+9.2 Seed written as a real number
+   The parameter record of the model run (parameters.json) wrote every
+   number as a float, and numpy refused the seed 11.0 when the linearity
+   record read it back. Integers and flags now keep their type.
+
+9.3 Feedback factor above its budget
+   The loop bench reads the feedback factor of the amplify network as
+   netlisted, with the extracted amplifier's input: 0.243 at tt and 0.244
+   at ss_hot, against the 0.22 of the plan, which assumed 110 fF at each
+   summing node. The model had carried 0.22 as a typed number. With the
+   measured factor the trajectory agreement at tt stays at 5.4%.
+
+9.4 Input-referred noise twice its budget
+   The noise bench gives 225 uV rms (slew state) and 233 uV rms (settle
+   state) referred to the stage input at tt, and 231 and 240 uV at ss_hot
+   (.noise estimate, extracted amplifier, 1 kHz to 10 GHz), against the
+   120 uV budget. The bottom sinks MB1 and MB2 give two thirds of the
+   output noise power. They carry the pair current and the folding current
+   (163 uA at tt in the slew state) at 0.23 V overdrive, so their gm of
+   1.32 mS is 1.9 times that of the input pair, and their flicker noise
+   adds about a quarter of their share. With this noise the model's SNDR
+   at ss_hot is 59.75 dB against 60.7 dB without it.
+
+9.5 .noise aborted without an ac input source
+   The first noise deck named vinp as its input source, which had a dc
+   value only, and ngspice aborted every noise analysis ("ac input not
+   found"). The source now carries ac 1. Its switches are open in the
+   amplify phase, so ngspice's input noise is not used. The output noise is
+   referred to the stage input by the drawn gain instead.
+
+9.6 Extracted fingers hid the largest noise contributor
+   In the extracted amp_core every finger is its own device, so the noise
+   listing named twelve equal fingers instead of one sink. The post step
+   groups the contributions by cell, model, gate and channel nets, which
+   gives one line for each drawn device.
+
+9.7 Supply current lost between plots
+   openloop first read the amplifier supply after its ac runs through a
+   vector of an earlier plot, which ngspice no longer finds once a new
+   analysis has made its own plot. Each operating point now prints its
+   supply current at once from the source's own current.
+

@@ -7,7 +7,7 @@ PLOT_OUT          ?= doc
 DATASHEET_CORNERS := ss_hot ss_cold ff_cold
 DATASHEET_JOBS    := 3
 
-.PHONY: plots datasheet-runs
+.PHONY: plots tables datasheet-runs
 
 # -----------------------------------------------------------------------------
 # Plots from a sign-off run and the datasheet runs
@@ -15,6 +15,16 @@ DATASHEET_JOBS    := 3
 
 plots: layout-plot
 	$(PYTHON) doc/plots.py $(PLOT_SIGNOFF) $(PLOT_DATASHEET) --out $(PLOT_OUT)
+
+# -----------------------------------------------------------------------------
+# Tables of the datasheet from the same runs, doc/tables/*.rst
+# -----------------------------------------------------------------------------
+# RUN names the sign-off run in every table, for example
+# make tables RUN="signoff run of commit abc1234".
+
+tables:
+	@test -n "$(RUN)" || { echo 'tables: name the sign-off run with RUN="..."'; exit 1; }
+	$(PYTHON) doc/tables.py $(dir $(patsubst %/,%,$(dir $(PLOT_SIGNOFF)))) $(PLOT_DATASHEET) --run "$(RUN)"
 
 # -----------------------------------------------------------------------------
 # Speed-up at the corners that sign-off leaves out
