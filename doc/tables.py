@@ -259,14 +259,40 @@ def linearity(path):
         dnl = [float(record["dnl_max_lsb"]) for record in records]
         inl = [float(record["inl_max_lsb"]) for record in records]
         missing = [int(record["missing_codes"]) for record in records]
+        lost = [int(record["end_codes_lost"]) for record in records]
     except (KeyError, TypeError, ValueError):
         raise TableError(f"{path}: unparsed row") from None
     if not records:
         raise TableError(f"{path}: no seeds")
     table = [["Largest DNL of a die (LSB)", number(statistics.median(dnl)), number(max(dnl))],
              ["Largest INL of a die (LSB)", number(statistics.median(inl)), number(max(inl))],
-             ["Missing codes of a die", str(int(statistics.median(missing))), str(max(missing))]]
+             ["Missing codes of a die", str(int(statistics.median(missing))), str(max(missing))],
+             ["End codes lost to the residue offset", str(int(statistics.median(lost))), str(max(lost))]]
     return list_table(["Quantity", f"Median of {len(records)} dies", "Worst die"], table), lines[0][2:]
+
+
+def areas(amplifier_report):
+    try:
+        figures = json.loads(needed(amplifier_report).read_text())["figures"]
+        table = [[leaf, f"{figures[f'{leaf}.area_um2']:.0f}"] for leaf in AMPLIFIER_LEAVES]
+    except (json.JSONDecodeError, KeyError) as error:
+        raise TableError(f"{amplifier_report}: no area ({error})") from None
+    return list_table(["Cell", "Area (um2)"], table)
+
+
+def pending(path):
+    """Open items of the pending list, one row each."""
+    table = []
+    for line in needed(path).read_text().splitlines():
+        if not line.strip() or line.startswith("#"):
+            continue
+        key, _, reason = line.partition(" ")
+        if not reason.strip():
+            raise TableError(f"{path}: row {key} has no reason")
+        table.append([key, reason.strip()])
+    if not table:
+        return "The pending list is empty.\n"
+    return list_table(["Item", "Reason"], table, [20, 80])
 
 
 # --------------------------------------------------------------------------
@@ -298,7 +324,9 @@ def main(argv=None):
                   "model": model_table(spec),
                   "power": power_table + f"\nThe whole stage draws {stage_mw:.3g} mW at tt (sine bench).\n",
                   "offsets": offsets(spec),
-                  "linearity": linearity_table + f"\nSource: {linearity_source}.\n"}
+                  "linearity": linearity_table + f"\nSource: {linearity_source}.\n",
+                  "areas": areas(options.signoff / "amplifier" / "report.json"),
+                  "pending": pending(ROOT / "signoff" / "pending")}
     except (TableError, OSError, KeyError, ValueError, tomllib.TOMLDecodeError) as error:
         print(f"tables.py: {error}", file=sys.stderr)
         return 1

@@ -224,23 +224,33 @@ def linearity(stage, impairments, bits_back=8, per_code=16):
     """INL and DNL (LSB) of the converter by a fine ramp, endpoint fit.
 
     The ramp runs without kT/C and amplifier noise, so the figures are
-    static. Returns the DNL and INL of every inner code.
+    static. Codes that only a residue beyond the back end's range reaches
+    are an offset of the converter, not a step of its transfer, so they are
+    counted apart. Returns the DNL and INL of every inner code and the number
+    of end codes lost that way.
     """
-    gain = stage.gain_ratios[0]
+    gain, weights = stage.gain_ratios
     lsb = 2 * stage.vref / gain / 2 ** bits_back
     codes_total = int(round(FULL_SCALE / lsb))
     vin = np.linspace(-FULL_SCALE / 2, FULL_SCALE / 2, codes_total * per_code + 1)[:-1] + lsb / (2 * per_code)
     quiet = replace(impairments, ktc=False, noise_out_v=0.0)
-    estimate = digitise(stage, vin, quiet, bits_back, settling_map(stage))
-    codes = np.round(estimate / lsb - 0.5).astype(int)
-    codes -= codes.min()
-    counts = np.bincount(codes, minlength=codes_total)[1:-1]
-    if len(counts) < 2 or np.mean(counts) == 0:
+    residue, bits, _ = convert(stage, vin, quiet, settling_map(stage))
+    coarse = (2 * bits - 1) @ np.asarray(weights) * stage.vref
+    estimate = (back_end(residue, stage.vref, bits_back) + coarse) / gain
+    codes = np.round(estimate / lsb + codes_total / 2 - 0.5).astype(int)
+    inside = np.abs(residue) < stage.vref
+    if not np.any(inside):
+        raise ValueError("every residue of the ramp lies beyond the back end's range")
+    # the first and last codes of the ramp are cut by its ends
+    low, high = max(codes[inside].min(), 0) + 1, min(codes[inside].max(), codes_total - 1) - 1
+    if high - low < 2:
         raise ValueError("ramp gives no inner codes")
+    kept = codes[(codes >= low) & (codes <= high)]
+    counts = np.bincount(kept - low, minlength=high - low + 1)
     dnl = counts / np.mean(counts) - 1
     inl = np.cumsum(dnl)
     inl = inl - np.linspace(inl[0], inl[-1], len(inl))
-    return dnl, inl
+    return dnl, inl, (codes_total - 2) - len(counts)
 
 
 def with_width(stage, width_s):

@@ -181,8 +181,9 @@ def test_amplifier_noise_at_the_residue_has_its_rms():
 
 
 def test_ideal_converter_is_linear():
-    dnl, inl = model.linearity(stage_of(), model.Impairments(seed=1))
+    dnl, inl, lost = model.linearity(stage_of(), model.Impairments(seed=1))
     assert len(dnl) == 1022
+    assert lost == 0
     assert np.max(np.abs(dnl)) < 0.01
     assert np.max(np.abs(inl)) < 0.01
 
@@ -201,8 +202,23 @@ def test_a_dac_half_error_steps_the_transfer_at_its_threshold(weight, step):
     # The correction keeps the drawn weight, so where comparator 4 trips at
     # +0.1 V the estimate moves by 2 * (0.5 - weight) * 0.8 V / 4, 1.28 LSB.
     # Code 576 sits at +0.1 V; the inner codes start at code 1.
-    dnl, inl = model.linearity(stage_of(), die_with_fourth_half(weight))
+    dnl, inl, _ = model.linearity(stage_of(), die_with_fourth_half(weight))
     assert np.sum(dnl[565:585]) == pytest.approx(step, abs=0.1)
     assert np.max(np.abs(dnl[:565])) < 0.01
     assert np.max(np.abs(dnl[585:])) < 0.01
     assert np.max(np.abs(inl)) == pytest.approx(0.70, abs=0.05)
+
+
+@pytest.mark.parametrize("offset, lost", [(0.02, 3), (-0.02, 3), (0.04, 6)])
+def test_residue_offset_loses_end_codes_not_linearity(offset, lost):
+    # 20 mV at the residue is 5 mV at the input, 3.2 LSB of 1.5625 mV
+    class Die(model.Impairments):
+        def draw(self, stage):
+            random = super().draw(stage)
+            self.residue_offset = offset
+            return random
+
+    dnl, inl, found = model.linearity(stage_of(), Die(seed=1))
+    assert found == lost
+    assert len(dnl) == 1022 - lost
+    assert np.max(np.abs(dnl)) < 0.01

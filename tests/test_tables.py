@@ -113,12 +113,14 @@ def test_power_of_a_known_supply(tmp_path):
 
 def test_linearity_summary(tmp_path):
     path = tmp_path / "linearity.csv"
-    path.write_text("# INL and DNL of the model at ss_hot; generated\nseed,dnl_max_lsb,inl_max_lsb,missing_codes\n"
-                    "1,0.1,0.3,0\n2,0.5,0.2,1\n3,0.2,0.9,0\n")
+    path.write_text("# INL and DNL of the model at ss_hot; generated\n"
+                    "seed,dnl_max_lsb,inl_max_lsb,missing_codes,end_codes_lost\n"
+                    "1,0.1,0.3,0,2\n2,0.5,0.2,1,0\n3,0.2,0.9,0,5\n")
     text, source = tables.linearity(path)
     assert source.startswith("INL and DNL of the model")
     assert "     - 0.2\n     - 0.5" in text
     assert "     - 0.3\n     - 0.9" in text
+    assert "   * - End codes lost to the residue offset\n     - 2\n     - 5" in text
     path.write_text("seed,dnl_max_lsb\n1,0.1\n")
     with pytest.raises(tables.TableError):
         tables.linearity(path)
@@ -136,3 +138,22 @@ def test_noise_adds_ktc_to_the_settle_state(tmp_path):
     text = tables.noise(tmp_path)
     ktc = math.sqrt(2 * 1.380649e-23 * 300 / 1e-12) * 1e6
     assert f"     - 200\n     - 300\n     - {ktc:.4g}\n     - {math.hypot(300, ktc):.4g}\n     - 59.8" in text
+
+
+def test_areas_of_the_drawn_leaves(tmp_path):
+    report = tmp_path / "report.json"
+    report.write_text(json.dumps({"figures": {"amp_core.area_um2": 3848.7, "boost_bias.area_um2": 5408.1,
+                                              "cmfb.area_um2": 809.6}}))
+    assert "   * - boost_bias\n     - 5408" in tables.areas(report)
+    report.write_text(json.dumps({"figures": {"amp_core.area_um2": 3848.7}}))
+    with pytest.raises(tables.TableError):
+        tables.areas(report)
+
+
+def test_pending_rows_and_a_row_without_reason(tmp_path):
+    path = tmp_path / "pending"
+    path.write_text("# header\n\nextracted_rows       tool: signoff labels rows\n")
+    assert "   * - extracted_rows\n     - tool: signoff labels rows" in tables.pending(path)
+    path.write_text("datasheet\n")
+    with pytest.raises(tables.TableError):
+        tables.pending(path)

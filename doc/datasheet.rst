@@ -1,0 +1,334 @@
+.. ==========================================================================
+.. datasheet.rst         tavboost first pipeline stage
+.. ==========================================================================
+
+tavboost datasheet
+==================
+
+1 Description
+-------------
+
+tavboost is the first stage of a 10-bit 10 MS/s pipelined ADC on SKY130. It is
+a 2.5-bit flip-around MDAC that samples a 1.6 Vpp differential input on eight
+MIM halves per side and settles its residue to 0.15% of full scale within the
+45 ns amplify phase. The residue is 4 Vin - D Vref with D from -3 to +3, Vref
+is 0.8 V differential, and the redundancy lets one comparator err by up to
+100 mV before the residue leaves the range that the back end corrects.
+
+The amplifier is a folded cascode with a common-source second stage, Miller
+compensation with a nulling resistor and a switched-capacitor CMFB. It settles
+by acquisition-time minimisation through bias control, after A High-Speed CMOS
+A/D Converter Using an Acquisition-Time Minimization Technique, section III.1
+(method II of Table 1). While a boost pulse is high after phi2 rises, the
+first-stage tail, folding sources and bottom sinks run at a raised current
+(slew state). When it falls, the first stage returns to nominal and the second
+stage runs at a raised current for phase margin (settle state). With hsm low
+every bias stays nominal. A current-starved delay chain with a 5-bit trim
+times the pulse, and the boost_cal state machine calibrates the trim against
+phi2 after reset and then tracks it. The stage is shown below.
+
+::
+
+    vinp/vinn --+--> [mdac: 8+8 MIM halves, bottom-plate switches] --> vresp/vresn
+                |            |  summing nodes            ^
+                |            v                           |
+                |      [amplifier: folded cascode + CS, Miller, SC CMFB,
+                |                  phi1 reset, boost bias network]
+                |            ^ boost               ^ ibias, hsm
+                |      [boost_timer: trimmed delay chain, tap k ends boost,
+                |                    phase detector, boost_cal]
+                |                 --> cal_done, cal_out_of_range
+                +--> [sub_adc: ladder + 6 comparators] -- t[6:1] --> [dac_decode] --> mdac
+                          ^ vrefp_adc, vrefn_adc
+    phi1/phi2 ------> [clock_gen: phi1, phi1d, phi2 and complements]
+
+Every figure below names the run that made it and whether it comes from the
+model, the schematic or an extracted layout. The sign-off run is named in the
+first line of each table. In it the three amplifier leaves (amp_core,
+boost_bias, cmfb) were simulated from their Magic extraction, capacitance
+only, and the MDAC switches, sub-ADC, timer and clock cells from their
+schematics with estimated wire loads, because they are not drawn. Such figures
+read "extracted amplifier".
+
+2 Pins
+------
+
+The top cell tavboost_stage has the following pins.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 8 25 45
+
+   * - Pin
+     - Dir
+     - Level
+     - Function
+   * - vdd, vss
+     - supply
+     - 1.7 to 1.9 V, 0 V
+     - single supply
+   * - vinp, vinn
+     - in
+     - 0.5 to 1.3 V
+     - differential input, 0.9 V common mode
+   * - vrefp, vrefn
+     - in
+     - 1.3 V, 0.5 V
+     - DAC references
+   * - vrefp_adc, vrefn_adc
+     - in
+     - 1.3 V, 0.5 V
+     - sub-ADC ladder references
+   * - vcm
+     - in
+     - 0.9 V
+     - common-mode reference
+   * - ibias
+     - in
+     - 10 uA sunk into the stage
+     - master bias current
+   * - phi1, phi2
+     - in
+     - CMOS, 10 MHz
+     - non-overlapping sample and amplify phases
+   * - rst_n
+     - in
+     - CMOS
+     - starts the boost calibration when released
+   * - hsm
+     - in
+     - CMOS
+     - 1 enables the boost, 0 holds every bias at nominal
+   * - vresp, vresn
+     - out
+     - 0.5 to 1.3 V
+     - residue to the next stage
+   * - d1 to d6
+     - out
+     - CMOS, valid in phi2
+     - thermometer code to the back end
+   * - cal_done
+     - out
+     - CMOS
+     - boost calibration finished
+   * - cal_out_of_range
+     - out
+     - CMOS
+     - the calibration holds code 0 or 31 and the phase detector still asks
+       for more
+
+3 Operating conditions
+----------------------
+
+The stage is specified under the following conditions, which every bench
+applies. Sources reach the stage through the impedances given.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Item
+     - Condition
+   * - Supply and temperature
+     - tt 1.8 V 27 C, ss_hot 1.7 V 85 C, ss_cold 1.7 V -40 C, ff_cold
+       1.9 V -40 C; resistors and capacitors follow the process
+   * - Clock
+     - 100 ns period, phi1 high 50 ns, phi2 high 45 ns, 2.5 ns non-overlap,
+       0.2 ns edges, 50 ohm source
+   * - Input
+     - 50 ohm per side, common mode 0.9 V
+   * - References
+     - vrefp, vrefn, vrefp_adc, vrefn_adc and vcm each through 20 ohm
+   * - Load
+     - next stage per side: 0.5 pF MIM through a transmission gate sampling
+       in phi2, and 0.1 pF for its sub-ADC
+
+4 Electrical characteristics
+----------------------------
+
+The table below gives every row of the specification and the project's own
+rows. Min and Max are taken over the four corners, or over the mismatch
+samples at tt, and Typ is the tt corner or the median of the samples. Model
+rows take their parameters from block runs with the extracted amplifier at
+the same corner.
+
+.. include:: tables/characteristics.rst
+
+5 Clocking, boost and calibration
+---------------------------------
+
+The stage samples in phi1 and amplifies in phi2. The comparators latch at the
+end of phi1, the DAC switches follow the thermometer code at the start of
+phi2, and the amplifier outputs are shorted in phi1, so every amplify phase
+starts from the common mode. The boost pulse rises with phi2 and ends when the
+phi2 edge has passed k = 2 of the N = 8 cells of the trimmed chain, a quarter
+of the amplify phase (11.25 ns).
+
+After rst_n is released the state machine waits two clocks, binary-searches
+the 5-bit trim in five clocks, one bit a clock from the most significant, and
+takes the nearest code in one more clock. cal_done then rises and the state
+machine tracks the code, one step at most every 16 clocks. The calibration
+sequence is as follows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 60
+
+   * - Phase
+     - Clocks after release
+     - Action
+   * - Reset release
+     - 1 to 2
+     - the release is synchronised; every output stays 0
+   * - Search
+     - 3 to 7
+     - one trim bit a clock, kept when the replica chain is early
+   * - Nearest code
+     - 8
+     - a probe half a code above picks the nearer code; cal_done rises
+   * - Code 0 check
+     - 9, only when the search ends on code 0 late
+     - the whole chain runs once at code 0; cal_done rises
+   * - Tracking
+     - every 16 clocks
+     - one probe up and one down, then at most one code step
+
+cal_out_of_range is asserted with cal_done when the search ends on code 31
+and the whole chain at 31 is still early, or ends on code 0 and the whole
+chain at 0 is still late. In tracking it is updated at each decision clock
+from the same condition, and it is 0 in reset and during the search. A pulse
+flagged this way is off its target by more than the trim can correct.
+
+The calibration trace at tt is shown below (calib bench, schematic timer).
+
+.. image:: calibration.png
+   :alt: Boost width per period after reset release, calib bench at tt
+
+6 Boost
+-------
+
+The boost shortens the settling of the full-scale step. The table gives the
+time to 0.15% FS with the boost on and with hsm low (equal nominal bias) at
+every corner. The tt figure comes from the sign-off run and the other corners
+from make datasheet-runs, both on the extracted amplifier.
+
+.. include:: tables/speedup.rst
+
+The settling of the full-scale step with and without the boost at tt and
+ss_hot is shown below.
+
+.. image:: settling.png
+   :alt: Residue error against time with and without boost, tt and ss_hot
+
+The speed-up changes with the boost width as shown below (make sweep at tt,
+extracted amplifier). The calibrated width is a quarter of the amplify phase.
+
+.. image:: boost_sweep.png
+   :alt: Settling time against boost width at tt
+
+The loop gain of the amplifier in its MDAC network at tt in both boost states
+is shown below (loop bench, extracted amplifier).
+
+.. image:: loop_gain.png
+   :alt: Loop gain magnitude and phase, slew and settle states, tt
+
+7 Noise
+-------
+
+The noise figures are .noise estimates of the amplifier in its closed amplify
+network (noise bench, 1 kHz to 10 GHz, extracted amplifier), because ngspice
+has no periodic noise analysis. The amplifier noise is referred to the stage
+input by the drawn gain of 4. kT/C is 2kT/Cs of the sampling capacitance at
+the corner, and the sampled total adds the settle state's amplifier noise,
+which holds at the end of the amplify phase. The model's SNDR at each corner
+adds both to capacitor mismatch and offsets.
+
+.. include:: tables/noise.rst
+
+The amplifier noise is about twice the 120 uV budget of the plan. The bottom
+sinks of the folded cascode give about two thirds of the output noise power,
+because their gm is about twice that of the input pair (doc/notes.rst, 9.4).
+The SNDR row at ss_hot holds with this noise.
+
+8 Mismatch and linearity
+------------------------
+
+The comparator trip offsets come from the offset bench (20 mismatch samples
+at tt, six comparators each, schematic) and the residue offsets from the
+mismatch bench (10 samples at tt, extracted amplifier). The residue offset is
+the amplifier offset divided by the feedback factor. It is common to every
+code, so the redundancy carries it as a converter offset as long as it stays
+within 240 mV.
+
+.. include:: tables/offsets.rst
+
+.. image:: offsets.png
+   :alt: Histograms of comparator trip offsets and residue offsets at tt
+
+The linearity of the converter with an ideal 8-bit back end comes from the
+model at ss_hot over 100 mismatch seeds (make linearity). Each seed draws the
+capacitor halves, the comparator offsets and the residue offset with the
+sigmas of the model run at ss_hot, and the ramp runs without kT/C and
+amplifier noise, so the figures are static.
+
+.. include:: tables/linearity.rst
+
+9 Power
+-------
+
+The table gives the power of each block at every corner. The amplifier runs in
+the settle state except during the boost pulse, 11.25% of the period, so its
+average is weighted that way (openloop operating points, extracted amplifier).
+The sub-ADC figure includes the ladder current from its references (offset
+bench), and the timer figure is its supply current after lock (calib bench).
+The remainder of the stage's figure is the clock and switch drivers and the
+reference currents of the DAC.
+
+.. include:: tables/power.rst
+
+10 Layout
+---------
+
+The amplifier leaves are drawn by Magic Tcl scripts in layout/ from the kit's
+device generators, wired by explicit paths. Each passes KLayout's and Magic's
+DRC with no violation and matches its schematic in netgen
+(signoff/amplifier.toml). The input pair is a common-centroid, interdigitated
+row with dummies in its own n-well, every other row of amp_core is
+interdigitated and mirrored about one axis, and the Miller capacitors and
+nulling resistors sit symmetric about it. The drawn leaves have the following
+areas (sign-off run of signoff/amplifier.toml).
+
+.. include:: tables/areas.rst
+
+.. image:: amplifier_layout.png
+   :alt: Drawn amplifier leaves amp_core, boost_bias and cmfb
+
+11 Model
+--------
+
+model/tavboost_model.py is a behavioural model of the stage in numpy. Per
+boost state it has a finite gain, a slew rate and a two-pole loop with the
+crossover and margin of the loop bench, and it adds capacitor mismatch,
+comparator offsets, the residue offset, kT/C and the amplifier noise. Its
+bench, model/bench.py, runs at each corner through signoff (bench model) and
+takes every parameter from runs at that corner: the loop, openloop, noise and
+mim decks, the stage without its timer with the boost held for the whole
+phase, for none of it and for the target width, four mismatch samples of the
+offset and mismatch decks, and the kit's MIM mismatch coefficient. It
+compares the full-scale step of the model with the transistors at the end of
+the phase and on the time to 0.15% FS, and converts a 998.5 kHz sine through
+an ideal 8-bit back end for the SNDR. The parameters at each corner are as
+follows.
+
+.. include:: tables/model.rst
+
+The model bench runs with ``signoff sim signoff/tavboost.toml model --corner
+ss_hot``, and writes its parameters to parameters.json in its run folder,
+which model/linearity.py reads.
+
+12 Open items
+-------------
+
+The items below stand in signoff/pending, which every sign-off run prints.
+
+.. include:: tables/pending.rst

@@ -107,10 +107,18 @@ leaves into build/layout/ and runs the whole stage through its full-scale step
 at the typical corner. `make check` builds everything, runs the tests with
 pytest and runs `signoff run` on both configurations in signoff/. CI calls
 `.ci/run`, which installs what the check needs and then runs `make check`.
-`make layout` draws the three leaves, `make crossings` runs each block's
-shortest bench at the seven crossings (about an hour on two cores), and `make
-sweep` runs the boost-width sweep at the typical corner and records it in
-doc/boost_sweep.csv.
+The targets below make the records that CI is too short for.
+
+| Target                | Record                                                                 |
+|-----------------------|------------------------------------------------------------------------|
+| `make layout`         | the three amplifier leaves in build/layout/                            |
+| `make crossings`      | each block's shortest bench at seven crossings, doc/crossings.rst      |
+| `make sweep`          | settling time against the boost width at tt, doc/boost_sweep.csv       |
+| `make linearity`      | INL and DNL of the model at ss_hot over 100 seeds, doc/linearity.csv   |
+| `make cold-then-hot`  | a calibration made at -40 C and then run at 85 C                       |
+| `make datasheet-runs` | the speed-up at ss_hot, ss_cold and ff_cold                            |
+| `make tables RUN=...` | the datasheet's tables in doc/tables/ from a sign-off run              |
+| `make plots`          | the datasheet's plots in doc/ from the same runs                       |
 
 The project needs `signoff`, the sign-off tool of this machine, which judges every
 row of the specification from the project's own benches (`signoff help`). Its
@@ -119,13 +127,9 @@ judges that is not met yet stands in signoff/pending, and the run then ends
 `SIGNOFF OPEN`. signoff/tavboost.toml judges every row of the stage, with the
 amplifier leaves extracted, and signoff/amplifier.toml judges the drawn
 amplifier alone: DRC, LVS, extraction and its loop margin. Both end `SIGNOFF
-PASS`. The parts of the specification not built yet stand in signoff/pending:
-the noise bench, the model's remaining typed-in parameters and its trajectory
-agreement, the calibration range flag, a calibration made cold and run hot, and
-the datasheet. The project also needs ngspice, xschem, Magic, netgen, KLayout,
-Icarus Verilog, Yosys and OpenROAD with the SKY130 kit under $PDK_ROOT, as
-installed on the machine image, and Python 3 with the packages of
-requirements.txt.
+PASS`. The project also needs ngspice, xschem, Magic, netgen, KLayout, Icarus
+Verilog, Yosys and OpenROAD with the SKY130 kit under $PDK_ROOT, as installed
+on the machine image, and Python 3 with the packages of requirements.txt.
 
 ## 5 Files
 
@@ -134,12 +138,12 @@ The project files are laid out as follows.
 | Folder     | Content                                                         |
 |------------|-----------------------------------------------------------------|
 | xschem/    | leaf cells                                                      |
-| layout/    | Magic Tcl scripts of the drawn amplifier leaves, layout picture |
+| layout/    | Magic Tcl scripts of the drawn amplifier leaves, their render   |
 | spice/     | levels above the leaf cells, up to tavboost_stage               |
 | benches/   | ngspice decks and their measurement scripts                     |
 | rtl/, tb/  | boost_cal and its Icarus benches                                |
 | flow/      | OpenROAD flow of boost_cal                                      |
 | model/     | Python behavioural model                                        |
-| tests/     | pytest, cases/, fixtures/, faults/                              |
-| doc/       | design review, design notes, crossings, boost sweep, layout     |
+| tests/     | pytest tests and the planted faults in faults/                  |
+| doc/       | datasheet with its tables and plots, design review, notes, crossings, records |
 | signoff/   | configuration, locked limits, pending list                      |
