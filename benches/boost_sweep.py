@@ -56,8 +56,11 @@ def main():
     (folder / "boost_sweep.csv").write_text("\n".join(lines) + "\n")
     print("\n".join(lines))
 
-    best = min((key for key in results if key[0] == "on"), key=lambda key: results[key][0])
-    print(f"shortest settling at width {best[1]} ns, fraction {best[1] / AMPLIFY_NS:.3f}")
+    # the first of equal settling times is the narrowest pulse that reaches it
+    best = min((key for key in results if key[0] == "on"), key=lambda key: (results[key][0], key[1]))
+    print(f"settle_off_ns = {results[('off', 0)][0] * 1e9:.4g}")
+    print(f"settle_best_ns = {results[best][0] * 1e9:.4g}")
+    print(f"best_width_ns = {best[1]:g}")
     return 0
 
 
