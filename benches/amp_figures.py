@@ -43,16 +43,21 @@ def figures(output, names):
 # --------------------------------------------------------------------------
 
 def loop_figures(output):
-    """Margins of both boost states, each the worse of the two DAC codes, and the feedback factor."""
+    """Margins of both boost states, each the worse of the two DAC codes."""
     names = [f"pm_{state}_{code}_deg" for state in ("slew", "settle") for code in CODES]
-    found = figures(output, names + ["ugf_slew_mhz", "ugf_settle_mhz", "feedback_factor"])
-    if not 0 < found["feedback_factor"] < 1:
-        raise FigureError(f"feedback factor {found['feedback_factor']} outside 0 to 1")
+    found = figures(output, names + ["ugf_slew_mhz", "ugf_settle_mhz"])
     result = {f"pm_{state}_deg": min(found[f"pm_{state}_{code}_deg"] for code in CODES)
               for state in ("slew", "settle")}
-    result.update(ugf_slew_mhz=found["ugf_slew_mhz"], ugf_settle_mhz=found["ugf_settle_mhz"],
-                  feedback_factor=found["feedback_factor"])
+    result.update(ugf_slew_mhz=found["ugf_slew_mhz"], ugf_settle_mhz=found["ugf_settle_mhz"])
     return result
+
+
+def feedback_figures(output):
+    """Feedback factor of the amplify network with the amplifier's input on it."""
+    found = figures(output, ["feedback_factor"])
+    if not 0 < found["feedback_factor"] < 1:
+        raise FigureError(f"feedback factor {found['feedback_factor']} outside 0 to 1")
+    return found
 
 
 def openloop_figures(output):
@@ -233,8 +238,8 @@ def noise_record(output):
 # post script
 # --------------------------------------------------------------------------
 
-BENCHES = {"loop": loop_figures, "openloop": openloop_figures, "headroom": headroom_figures,
-           "noise": noise_record}
+BENCHES = {"loop": loop_figures, "openloop": openloop_figures, "feedback": feedback_figures,
+           "headroom": headroom_figures, "noise": noise_record}
 
 
 def main(argv):

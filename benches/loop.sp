@@ -98,7 +98,6 @@ let pm_slew = vector(2)
 let pm_settle = vector(2)
 let ugf_slew = vector(2)
 let ugf_settle = vector(2)
-let feedback = vector(2)
 foreach code 0 1
   if $code = 1
     alter @vt4[dc] = $&vdd_level
@@ -115,13 +114,6 @@ foreach code 0 1
     alter @vin[acphase] = 180
     ac dec 40 1k 10g
     set series = $curplot
-    * feedback factor of the network as netlisted, at mid-scale, where the
-    * amplifier gain makes its input current negligible
-    if $code = 0
-      let feedback_now = mag((v(sump) - v(sumn))/(v(outp) - v(outn)))
-      meas ac feedback_1meg find feedback_now at=1e6
-      let feedback[0] = feedback_1meg
-    end
     alter @vip[acmag] = 0
     alter @vin[acmag] = 0
     alter @iip[acmag] = 1
@@ -175,7 +167,5 @@ let ugf_slew_mhz = ugf_slew[0]
 let ugf_settle_mhz = ugf_settle[0]
 print pm_slew_mid_deg pm_slew_top_deg pm_settle_mid_deg pm_settle_top_deg
 print ugf_slew_mhz ugf_settle_mhz
-let feedback_factor = feedback[0]
-print feedback_factor
 .endc
 .end

@@ -214,6 +214,11 @@ from make datasheet-runs, both on the extracted amplifier.
 
 .. include:: tables/speedup.rst
 
+At ss_cold the boost gains nothing. The residue reaches the band early, but
+after the pulse ends the output common mode dips as the first stage returns
+to nominal, and the residue comes back to the band edge for about 2 ns
+(doc/notes.rst, 5.5 and 9.8).
+
 The settling of the full-scale step with and without the boost at tt and
 ss_hot is shown below.
 

@@ -261,6 +261,34 @@ and its fix, in the order it was met.
    fault patch out of context (it applied only with fuzz). The new
    assignment stands apart, so every fault patch applies exactly.
 
+4.11 Logic model of the timer not replaceable from a deck
+   The hot run needs the timer with other logic behind d_cosim. ngspice
+   keeps a .model inside a subcircuit local to it, and altermod cannot set
+   the string-array parameter sim_args of a code model (it answers "cannot
+   evaluate new parameter value"). make cold-then-hot derives
+   build/cosim/boost_timer_warm.spice from spice/boost_timer.spice by
+   replacing the vvp path alone, and stops when that path is not found
+   exactly once.
+
+4.12 $fatal in the co-simulated logic does not end the ngspice run
+   A hot run built with start code 40 stopped Icarus at time 0, yet ngspice
+   ran all 200 periods (6.4 CPU minutes) and only the FATAL line in its log
+   failed the run. make cold-then-hot now checks that the start code lies
+   between 0 and 31 before it compiles the logic.
+
+4.13 Enumerated state field refused by force
+   Icarus refused to force the phase field of the boost_cal state with a
+   plain number ("This assignment requires an explicit cast"), and the type
+   is local to the module. The wrapper forces the module's own constant
+   TRACK instead.
+
+4.14 First simulated period outside its periodic state
+   The first boost pulse of a run that starts in tracking is 0.1 ns shorter
+   than the third (-2.58% against -1.69% at code 11 and 85 C), because the
+   starve bias leaves its DC operating point on the first edges. The
+   first-period figure of the hot run keeps that pulse, so it reads up to
+   0.9 points worse than the settled width.
+
 5 Review repairs on the schematic
 ---------------------------------
 
@@ -510,12 +538,17 @@ and its fix, in the order it was met.
    number as a float, and numpy refused the seed 11.0 when the linearity
    record read it back. Integers and flags now keep their type.
 
-9.3 Feedback factor above its budget
-   The loop bench reads the feedback factor of the amplify network as
-   netlisted, with the extracted amplifier's input: 0.243 at tt and 0.244
-   at ss_hot, against the 0.22 of the plan, which assumed 110 fF at each
-   summing node. The model had carried 0.22 as a typed number. With the
-   measured factor the trajectory agreement at tt stays at 5.4%.
+9.3 Feedback factor read without the amplifier's input
+   The model first read the feedback factor in the loop bench, as
+   v(sum)/v(out) of its series injection at 1 MHz: 0.243 at tt. That
+   injection holds the amplifier's inputs at a virtual ground, so the pair's
+   gate capacitance carries no current there, and 200 fF added on the
+   amplifier's inputs left the figure unchanged while the same capacitance
+   on the summing nodes moved it to 0.205. benches/feedback.sp now drives
+   the MDAC's outputs from ideal sources with the amplifier's inputs on the
+   summing nodes and its outputs on their own load: 0.2228 at tt and 0.2250
+   at ss_hot (extracted amplifier, runs of the deck at commit dfe5467). The
+   plan's 0.22 assumed 110 fF at each summing node.
 
 9.4 Input-referred noise twice its budget
    The noise bench gives 225 uV rms (slew state) and 233 uV rms (settle
@@ -547,3 +580,13 @@ and its fix, in the order it was met.
    analysis has made its own plot. Each operating point now prints its
    supply current at once from the source's own current.
 
+
+9.8 No speed-up at ss_cold
+   With the boost the residue error at ss_cold falls to 0.012% FS 14 ns
+   after phi2 rises, then the bump after the pulse ends (5.5) lifts it back
+   to 0.13 to 0.15% FS at 16 ns, so the time to 0.15% FS is 16.08 ns with
+   the boost against 15.49 ns with hsm low (speedup bench at ss_cold,
+   make datasheet-runs of commit ee93792, extracted amplifier). At ss_hot
+   the same bump stays below 0.2% FS at 16 ns and the boost gains 11.7%
+   (same runs). The row judges the speed-up at tt only. The bump is not
+   fixed, so the boost gains nothing at slow and cold.

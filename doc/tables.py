@@ -178,7 +178,8 @@ def model_record(spec, corner):
         stage, impairments = data["stage"], data["impairments"]
     except (json.JSONDecodeError, KeyError) as error:
         raise TableError(f"{folder}/parameters.json: unreadable ({error})") from None
-    figures = printed(folder / "command.log", ["agreement_pct", "trajectory_agreement_pct", "sndr_db"])
+    figures = printed(folder / "command.log", ["agreement_pct", "trajectory_agreement_pct"]
+                      + ([] if impairments is None else ["sndr_db"]))
     return folder, stage, impairments, figures
 
 
@@ -193,7 +194,7 @@ def noise(spec):
         ktc = math.sqrt(2 * BOLTZMANN * (stage["temperature_c"] + 273.15) / stage["sampling_c"])
         total = math.hypot(found["noise_in_settle_uv"], ktc * 1e6)
         table.append([corner, number(found["noise_in_slew_uv"]), number(found["noise_in_settle_uv"]),
-                      number(ktc * 1e6), number(total), number(figures["sndr_db"])])
+                      number(ktc * 1e6), number(total), number(figures["sndr_db"]) if "sndr_db" in figures else ""])
     return list_table(["Corner", "Amplifier, slew (uV)", "Amplifier, settle (uV)", "kT/C (uV)",
                        "Sampled total (uV)", "SNDR, model (dB)"], table)
 
@@ -208,7 +209,8 @@ def model_table(spec):
                       f"{stage['slew']['phase_margin_deg']:.1f}, {stage['settle']['phase_margin_deg']:.1f}",
                       f"{stage['slew']['slew_v_per_s'] / 1e6:.0f}, {stage['settle']['slew_v_per_s'] / 1e6:.0f}",
                       f"{stage['start_delay_s'] * 1e9:.2f}",
-                      f"{impairments['offset_sigma_v'] * 1e3:.2f}", f"{impairments['residue_offset_sigma_v'] * 1e3:.1f}",
+                      "" if impairments is None else f"{impairments['offset_sigma_v'] * 1e3:.2f}",
+                      "" if impairments is None else f"{impairments['residue_offset_sigma_v'] * 1e3:.1f}",
                       number(figures["agreement_pct"]), number(figures["trajectory_agreement_pct"])])
     return list_table(["Corner", "Feedback factor", "Gain (dB), slew, settle", "Crossover (MHz)", "Margin (deg)",
                        "Slew rate (V/us)", "Start delay (ns)", "Comparator offset sigma (mV)",

@@ -8,6 +8,7 @@ import math
 import os
 import re
 import sys
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -129,25 +130,33 @@ def half_capacitance(output):
     return found * 1e-15
 
 
-def parameters(corner, width_s):
-    """Every model parameter, from block runs at the corner and the netlist."""
+def parameters(corner, width_s, with_sndr):
+    """Every model parameter, from block runs at the corner and the netlist.
+
+    The mismatch samples that give the offsets run only where the SNDR is
+    wanted, because the agreement runs without offsets.
+    """
     side = math.sqrt(residue.drawn_half_area())
     with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
         jobs = {
-            "loop": pool.submit(corner.run, "loop", "loop.sp"),
-            "openloop": pool.submit(corner.run, "openloop", "openloop.sp"),
-            "noise": pool.submit(corner.run, "noise", "noise.sp"),
-            "mim": pool.submit(corner.run, "mim", "mim.sp", side=f"{side:.6g}"),
             "core_slew": pool.submit(corner.core, "core_slew", PHASE_S),
             "core_settle": pool.submit(corner.core, "core_settle", 0.0),
             "core_step": pool.submit(corner.core, "core_step", width_s),
+            "loop": pool.submit(corner.run, "loop", "loop.sp"),
+            "openloop": pool.submit(corner.run, "openloop", "openloop.sp"),
+            "feedback": pool.submit(corner.run, "feedback", "feedback.sp"),
+            "noise": pool.submit(corner.run, "noise", "noise.sp"),
+            "mim": pool.submit(corner.run, "mim", "mim.sp", side=f"{side:.6g}"),
         }
-        jobs.update({("offsets", seed): pool.submit(corner.comparator_offsets, seed) for seed in SAMPLE_SEEDS})
-        jobs.update({("residue", seed): pool.submit(corner.residue_offset, seed, width_s) for seed in SAMPLE_SEEDS})
+        if with_sndr:
+            jobs.update({("residue", seed): pool.submit(corner.residue_offset, seed, width_s)
+                         for seed in SAMPLE_SEEDS})
+            jobs.update({("offsets", seed): pool.submit(corner.comparator_offsets, seed) for seed in SAMPLE_SEEDS})
         done = {key: job.result() for key, job in jobs.items()}
 
     loop = amp_figures.loop_figures(done["loop"])
     gains = amp_figures.openloop_figures(done["openloop"])
+    beta = amp_figures.feedback_figures(done["feedback"])["feedback_factor"]
     noise = amp_figures.noise_figures(done["noise"])
 
     slews = {}
@@ -167,9 +176,11 @@ def parameters(corner, width_s):
               for name in ("slew", "settle")}
     half = half_capacitance(done["mim"])
     stage = model.Stage(slew=states["slew"], settle=states["settle"], boost_width_s=width_s,
-                        beta=loop["feedback_factor"], amplify_s=plan["end"] - plan["rise"], start_delay_s=delay,
+                        beta=beta, amplify_s=plan["end"] - plan["rise"], start_delay_s=delay,
                         vref=vref, sampling_c=8 * half, temperature_c=float(os.environ.get("SIGNOFF_TEMP", "27")),
                         gain_ratios=residue.drawn_ratios())
+    if not with_sndr:
+        return stage, None, {"noise": noise}
 
     offsets = [value for seed in SAMPLE_SEEDS for value in done[("offsets", seed)]]
     residues = [done[("residue", seed)] for seed in SAMPLE_SEEDS]
@@ -179,6 +190,14 @@ def parameters(corner, width_s):
     return stage, impairments, {"comparator_offsets_mv": [1e3 * value for value in offsets],
                                 "residue_offsets_mv": [1e3 * value for value in residues],
                                 "noise": noise}
+
+
+def sndr_corners(limits=ROOT / "signoff" / "tavboost.limits.toml"):
+    """Corners at which the specification judges the modelled SNDR."""
+    rows = [row for row in tomllib.loads(Path(limits).read_text()).get("spec", []) if row.get("figure") == "model.sndr_db"]
+    if len(rows) != 1 or not rows[0].get("corners"):
+        raise residue.MeasurementError(f"{limits}: no single SNDR row with its corners")
+    return rows[0]["corners"]
 
 
 # --------------------------------------------------------------------------
@@ -218,8 +237,9 @@ def record(folder, stage, impairments, samples):
             return int(value)
         return float(value) if isinstance(value, (float, np.floating)) else value
     data = {"corner": os.environ.get("SIGNOFF_CORNER", ""), "stage": plain(stage),
-            "impairments": {name: plain(getattr(impairments, name)) for name in
-                            ("half_sigma", "offset_sigma_v", "residue_offset_sigma_v", "noise_out_v", "ktc", "seed")},
+            "impairments": None if impairments is None else
+            {name: plain(getattr(impairments, name)) for name in
+             ("half_sigma", "offset_sigma_v", "residue_offset_sigma_v", "noise_out_v", "ktc", "seed")},
             "samples": samples}
     (Path(folder) / "parameters.json").write_text(json.dumps(data, indent=1) + "\n")
 
@@ -232,15 +252,14 @@ def main():
     width = target_width()
     corner = Corner(folder, header, netlist)
 
-    stage, impairments, samples = parameters(corner, width)
+    with_sndr = os.environ.get("SIGNOFF_CORNER", "") in sndr_corners()
+    stage, impairments, samples = parameters(corner, width, with_sndr)
     record(folder, stage, impairments, samples)
     for name in ("slew", "settle"):
         print(f"{name}_slew_v_per_us = {getattr(stage, name).slew_v_per_s * 1e-6:.4g}")
     print(f"feedback_factor = {stage.beta:.4g}")
     print(f"start_delay_ns = {stage.start_delay_s * 1e9:.4g}")
-    print(f"comparator_offset_sigma_mv = {impairments.offset_sigma_v * 1e3:.4g}")
-    print(f"residue_offset_sigma_mv = {impairments.residue_offset_sigma_v * 1e3:.4g}")
-    print(f"noise_out_uv = {impairments.noise_out_v * 1e6:.4g}")
+    print(f"noise_out_settle_uv = {samples['noise']['noise_out_settle_uv']:.4g}")
 
     where = folder / "core_step"
     plan, table = residue.read_plan(where / "run.log"), residue.read_table(where / "stage.dat")
@@ -258,7 +277,10 @@ def main():
         print(f"conversion_{item['index']}_model_settle_ns = {model.settle_time(stage, item['ideal']) * 1e9:.4g}")
     print(f"trajectory_agreement_pct = {trajectory_agreement_pct(stage, converted, settle_times):.4g}")
 
-    print(f"sndr_db = {model.sine_sndr(stage, impairments):.4g}")
+    if impairments is not None:
+        print(f"comparator_offset_sigma_mv = {impairments.offset_sigma_v * 1e3:.4g}")
+        print(f"residue_offset_sigma_mv = {impairments.residue_offset_sigma_v * 1e3:.4g}")
+        print(f"sndr_db = {model.sine_sndr(stage, impairments):.4g}")
     return 0
 
 

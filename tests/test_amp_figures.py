@@ -31,7 +31,7 @@ def test_missing_figure_fails():
 def loop_output(slew_mid, slew_top, settle_mid, settle_top):
     return (f"pm_slew_mid_deg = {slew_mid}\npm_slew_top_deg = {slew_top}\n"
             f"pm_settle_mid_deg = {settle_mid}\npm_settle_top_deg = {settle_top}\n"
-            "ugf_slew_mhz = 71.2\nugf_settle_mhz = 60.5\nfeedback_factor = 0.212\n")
+            "ugf_slew_mhz = 71.2\nugf_settle_mhz = 60.5\n")
 
 
 @pytest.mark.parametrize("slew, settle", [((80.0, 40.0), (82.0, 41.0)), ((40.0, 80.0), (41.0, 82.0))])
@@ -41,7 +41,6 @@ def test_loop_takes_the_worse_code_in_both_orders(slew, settle):
     assert found["pm_settle_deg"] == 41.0
     assert found["ugf_slew_mhz"] == 71.2
     assert found["ugf_settle_mhz"] == 60.5
-    assert found["feedback_factor"] == 0.212
 
 
 def test_loop_keeps_the_states_apart():
@@ -49,12 +48,14 @@ def test_loop_keeps_the_states_apart():
     assert (found["pm_slew_deg"], found["pm_settle_deg"]) == (70.0, 50.0)
 
 
-@pytest.mark.parametrize("line, value", [("feedback_factor = 0.212\n", ""), ("feedback_factor = 0.212", "feedback_factor = 4.7"),
-                                         ("feedback_factor = 0.212", "feedback_factor = -0.212")])
-def test_loop_feedback_missing_or_impossible_fails(line, value):
-    output = loop_output(80.0, 79.0, 82.0, 83.0).replace(line, value)
+def test_feedback_factor_read():
+    assert amp_figures.feedback_figures("feedback_factor = 2.228265e-01\n") == {"feedback_factor": 0.2228265}
+
+
+@pytest.mark.parametrize("output", ["", "feedback_factor = 4.7\n", "feedback_factor = -0.22\n", "feedback_factor = x\n"])
+def test_feedback_factor_missing_or_impossible_fails(output):
     with pytest.raises(amp_figures.FigureError):
-        amp_figures.loop_figures(output)
+        amp_figures.feedback_figures(output)
 
 
 def test_loop_without_the_top_code_fails():

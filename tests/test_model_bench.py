@@ -119,3 +119,15 @@ def test_trajectory_agreement_without_settling_fails():
     items = [{"index": 8, "ideal": -0.8}]
     with pytest.raises(residue.MeasurementError):
         bench.trajectory_agreement_pct(known_stage(), items, [math.inf])
+
+
+def test_sndr_corners_of_the_locked_row():
+    assert bench.sndr_corners() == ["ss_hot"]
+
+
+@pytest.mark.parametrize("text", ['[[spec]]\nname = "sndr"\nfigure = "model.sndr_db"\nmin = 57\n', ""])
+def test_sndr_corners_without_a_row_or_its_corners_fails(tmp_path, text):
+    limits = tmp_path / "limits.toml"
+    limits.write_text(text)
+    with pytest.raises(residue.MeasurementError):
+        bench.sndr_corners(limits)

@@ -140,6 +140,22 @@ def test_noise_adds_ktc_to_the_settle_state(tmp_path):
     assert f"     - 200\n     - 300\n     - {ktc:.4g}\n     - {math.hypot(300, ktc):.4g}\n     - 59.8" in text
 
 
+def test_noise_without_sndr_where_the_model_has_no_offsets(tmp_path):
+    for corner in tables.CORNERS:
+        folder = run(tmp_path, "model", corner, "agreement_pct = 0.001\ntrajectory_agreement_pct = 5\n",
+                     name="command.log")
+        (folder / "parameters.json").write_text(json.dumps(
+            {"stage": {"temperature_c": 26.85, "sampling_c": 1e-12}, "impairments": None}))
+        (folder / "noise").mkdir()
+        (folder / "noise" / "run.log").write_text("noise_out_slew_uv = 800\nnoise_out_settle_uv = 1200\n"
+                                                  "noise_first_decade_pct = 2\nnoise_last_decade_pct = 3\n")
+    assert "     - 300\n" in tables.noise(tmp_path)
+    (tmp_path / "model" / "tt" / "parameters.json").write_text(json.dumps(
+        {"stage": {"temperature_c": 27, "sampling_c": 1e-12}, "impairments": {"seed": 11}}))
+    with pytest.raises(tables.TableError):
+        tables.noise(tmp_path)
+
+
 def test_areas_of_the_drawn_leaves(tmp_path):
     report = tmp_path / "report.json"
     report.write_text(json.dumps({"figures": {"amp_core.area_um2": 3848.7, "boost_bias.area_um2": 5408.1,
