@@ -84,7 +84,7 @@ def read_values(path):
 def view(spec, bench, where, netlist):
     """Which netlists a figure comes from, in the datasheet's words."""
     if bench == "model":
-        return "model"
+        return "model on extracted-amplifier runs"
     if bench == "rtl":
         return "RTL"
     if bench == "flow":
@@ -130,10 +130,11 @@ def summary(entries):
     if samples:
         count = len(samples)
         return min(samples), statistics.median(samples), max(samples), f"{count} samples, tt"
+    if len(corners) == 1:
+        (corner, value), = corners.items()
+        return None, value, None, corner
     if "tt" not in corners:
         raise TableError(f"no tt value among {sorted(corners)}")
-    if len(corners) == 1:
-        return None, corners["tt"], None, "tt"
     return min(corners.values()), corners["tt"], max(corners.values()), f"{len(corners)} corners"
 
 
@@ -147,6 +148,8 @@ def characteristics(spec, amplifier_spec, rows):
         entries = values[name]
         bench = row["figure"].split(".")[0]
         least, typical, greatest, over = summary(entries)
+        if bench in ("rtl", "flow"):
+            over = "no corner"
         limit = " and ".join(part for part in (f"min {row['min']:g}" if "min" in row else "",
                                                f"max {row['max']:g}" if "max" in row else "") if part)
         kinds = sorted({view(amplifier_spec if netlist == "layout" else spec, bench, where, netlist)

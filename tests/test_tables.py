@@ -57,7 +57,7 @@ def test_view_of_each_kind(tmp_path):
     run(tmp_path, "offset", "tt_sample_3", cells="* comparator\n")
     assert tables.view(tmp_path, "step", "tt", "schematic") == "extracted amplifier"
     assert tables.view(tmp_path, "offset", "tt sample 3", "schematic") == "schematic"
-    assert tables.view(tmp_path, "model", "tt", "schematic") == "model"
+    assert tables.view(tmp_path, "model", "tt", "schematic") == "model on extracted-amplifier runs"
     assert tables.view(tmp_path, "loop", "tt", "layout") == "extracted"
 
 
@@ -84,8 +84,9 @@ def test_summary_of_samples_takes_the_median():
 
 def test_summary_of_one_corner_and_without_tt():
     assert tables.summary([("tt", 2.95, "s")]) == (None, 2.95, None, "tt")
+    assert tables.summary([("ss_hot", 59.8, "s")]) == (None, 59.8, None, "ss_hot")
     with pytest.raises(tables.TableError):
-        tables.summary([("ss_hot", 1.0, "s")])
+        tables.summary([("ss_hot", 1.0, "s"), ("ss_cold", 2.0, "s")])
 
 
 def test_offsets_rms_and_extremes(tmp_path):
