@@ -15,17 +15,17 @@ import numpy as np
 COLUMNS = ["time", "v(phi1)", "v(phi2)", "v(rst_n)", "v(boost)", "v(cal_done)", "v(cal_out_of_range)", "v(fraction)"]
 
 
-def read(path):
+def read(path, columns=COLUMNS):
     lines = Path(path).read_text().split("\n")
     names = lines[0].split()
-    if names != COLUMNS:
-        raise ValueError(f"{path}: columns {names}, expected {COLUMNS}")
+    if names != columns:
+        raise ValueError(f"{path}: columns {names}, expected {columns}")
     data = np.loadtxt(lines[1:], ndmin=2)
-    if data.shape[0] < 2 or data.shape[1] != len(COLUMNS) or not np.all(np.isfinite(data)):
+    if data.shape[0] < 2 or data.shape[1] != len(columns) or not np.all(np.isfinite(data)):
         raise ValueError(f"{path}: no usable waveform")
     if np.any(np.diff(data[:, 0]) <= 0):
         raise ValueError(f"{path}: time does not increase")
-    return {name: data[:, i] for i, name in enumerate(COLUMNS)}
+    return {name: data[:, i] for i, name in enumerate(columns)}
 
 
 def crossings(time, values):

@@ -20,19 +20,6 @@ COLD_COLUMNS = calib.COLUMNS + TRIM_LINES
 HOT_COLUMNS = COLD_COLUMNS + PROBE_LINES + ["v(code)"]
 
 
-def read(path, columns):
-    lines = Path(path).read_text().split("\n")
-    names = lines[0].split()
-    if names != columns:
-        raise ValueError(f"{path}: columns {names}, expected {columns}")
-    data = np.loadtxt(lines[1:], ndmin=2)
-    if data.shape[0] < 2 or data.shape[1] != len(columns) or not np.all(np.isfinite(data)):
-        raise ValueError(f"{path}: no usable waveform")
-    if np.any(np.diff(data[:, 0]) <= 0):
-        raise ValueError(f"{path}: time does not increase")
-    return {name: data[:, i] for i, name in enumerate(columns)}
-
-
 def levels(waves, name, moments):
     """Logic levels of a net at the given moments, against the swing of phi2."""
     phi2 = waves["v(phi2)"]
@@ -159,17 +146,17 @@ def main(argv=None):
     path = options.data or Path(os.environ["SIGNOFF_DIR"], f"warm_{record}.txt")
 
     if options.run == "code":
-        print(cold_code(read(path, COLD_COLUMNS)))
+        print(cold_code(calib.read(path, COLD_COLUMNS)))
         return 0
 
     if options.run == "cold":
-        error, lock, code = measure_cold(read(path, COLD_COLUMNS), options.tolerance, options.hold)
+        error, lock, code = measure_cold(calib.read(path, COLD_COLUMNS), options.tolerance, options.hold)
         print(f"width_error_pct = {error:.4g}")
         print(f"lock_clocks = {lock:g}")
         print(f"cold_code = {code}")
         return 0
 
-    figures = measure_hot(read(path, HOT_COLUMNS), options.tolerance, options.settled)
+    figures = measure_hot(calib.read(path, HOT_COLUMNS), options.tolerance, options.settled)
     for name, value in figures.items():
         print(f"{name} = {value:.4g}")
     if math.isnan(figures["within_clocks"]):

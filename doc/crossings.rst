@@ -290,8 +290,69 @@ f_cross                             7.9714e+07..1.0143e+08  5.4969e+07..6.5135e+
 p_cross                             -98.321..-95.774        -102.1..-99.668         -97.958..-95.91         -102.01..-99.691        -96.28..-93.137         -99.15..-96.051         -99.202..-96.996
 =================  ===============  ======================  ======================  ======================  ======================  ======================  ======================  ======================
 
-9 Findings
-----------
+9 Calibration cold, then run hot
+--------------------------------
+
+A part calibrated at -40 C keeps its trim code when it warms, and boost_cal
+then tracks by at most one code every 16 clocks. ngspice sets the device
+temperature once per run, so the case runs as two runs that carry the code
+from one to the other. The cold run calibrates the timer at tt, 1.8 V and
+-40 C over 50 periods and reads the code from the trim lines after
+cal_done. The hot run takes the same timer netlist at tt, 1.8 V and 85 C,
+with an unchanged boost_cal started in tracking at that code with cal_done
+high (the wrapper tb/boost_cal_warm.sv forces its state for the first
+nanosecond), and runs 200 periods. Its clocks count from its start, and its
+final code must hold over the last 32 clocks. Both runs are schematic,
+because the timer is not drawn.
+
+The runs gave the following figures (run: make cold-then-hot at commit
+0135273, corners tt_cold and tt_hot of benches/warm.toml, schematic). A
+negative error is a short pulse, and the error at the final code is the
+largest over the periods that hold it.
+
+===================================  ========
+Figure                               Value
+===================================  ========
+Cold width error after calibration   1.84%
+Cold lock clocks                     8
+Code found cold                      11
+Width error at 85 C, first periods   -2.58%
+Clocks until within 15%              0
+Clocks until the final code          0
+Final code                           11
+Largest error at the final code      2.58%
+===================================  ========
+
+The drift of about 18% that the design review assumed does not appear at
+tt. At code 11 the settled width is 1.79% short at -40 C and 1.67% short at
+85 C, so tracking holds code 11 through all twelve decisions of the hot
+run. The starve current is a copy of ibias, which the bench supplies at
+10 uA at every temperature, so a bias current with its own temperature
+coefficient moves the width in proportion. The first pulse of the hot run is
+0.9 points shorter than the settled ones while the starve bias leaves its
+operating point, and the first-period figure includes it.
+
+To watch tracking over a drift of that size, the hot run was also started
+six codes below the cold code (run: make cold-then-hot WARM_SHIFT=-6
+WARM_OUT=build/runs/warm/shift at the same commit, same corners,
+schematic). It gave the following figures.
+
+===================================  ========
+Figure                               Value
+===================================  ========
+Start code                           5
+Width error at 85 C, first periods   -22.2%
+Clocks until within 15%              32
+Clocks until the final code          96
+Final code                           11
+Largest error at the final code      1.94%
+===================================  ========
+
+One code is 3.3% of the target at 85 C. The cold run takes about 1.5 and
+the hot run about 6 CPU minutes on one thread.
+
+10 Findings
+-----------
 
 No figure missed its row at a crossing and no block stopped working, so no
 crossing adds a row. The crossings showed the following margins.

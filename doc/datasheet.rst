@@ -43,12 +43,13 @@ phi2 after reset and then tracks it. The stage is shown below.
     phi1/phi2 ------> [clock_gen: phi1, phi1d, phi2 and complements]
 
 Every figure below names the run that made it and whether it comes from the
-model, the schematic or an extracted layout. The sign-off run is named in the
-first line of each table. In it the three amplifier leaves (amp_core,
-boost_bias, cmfb) were simulated from their Magic extraction, capacitance
-only, and the MDAC switches, sub-ADC, timer and clock cells from their
-schematics with estimated wire loads, because they are not drawn. Such figures
-read "extracted amplifier".
+model, the schematic or an extracted layout, and the run is named under each
+table and beside each plot. The sign-off figures come from the fresh-clone CI
+run of commit 5e9d556, which ended SIGNOFF PASS on both configurations. In it
+the three amplifier leaves (amp_core, boost_bias, cmfb) were simulated from
+their Magic extraction, capacitance only, and the MDAC switches, sub-ADC, timer
+and clock cells from their schematics with estimated wire loads, because they
+are not drawn. Such figures read "extracted amplifier".
 
 2 Pins
 ------
@@ -199,7 +200,8 @@ chain at 0 is still late. In tracking it is updated at each decision clock
 from the same condition, and it is 0 in reset and during the search. A pulse
 flagged this way is off its target by more than the trim can correct.
 
-The calibration trace at tt is shown below (calib bench, schematic timer).
+The calibration trace at tt is shown below (calib bench, the fresh-clone CI run
+of commit 5e9d556, schematic timer).
 
 .. image:: calibration.png
    :alt: Boost width per period after reset release, calib bench at tt
@@ -219,23 +221,31 @@ after the pulse ends the output common mode dips as the first stage returns
 to nominal, and the residue comes back to the band edge for about 2 ns
 (doc/notes.rst, 5.5 and 9.8).
 
-The settling of the full-scale step with and without the boost at tt and
-ss_hot is shown below.
+The settling of the full-scale step with and without the boost at tt and ss_hot
+is shown below (speedup bench, tt from the fresh-clone CI run of commit
+5e9d556, ss_hot from make datasheet-runs of commit ee93792, extracted
+amplifier).
 
 .. image:: settling.png
    :alt: Residue error against time with and without boost, tt and ss_hot
 
 The speed-up changes with the boost width as shown below (make sweep at tt,
-extracted amplifier). The calibrated width is a quarter of the amplify phase.
+recorded in doc/boost_sweep.csv at commit dfe5467, extracted amplifier). The
+calibrated width is a quarter of the amplify phase.
 
 .. image:: boost_sweep.png
    :alt: Settling time against boost width at tt
 
 The loop gain of the amplifier in its MDAC network at tt in both boost states
-is shown below (loop bench, extracted amplifier).
+is shown below (loop bench, the fresh-clone CI run of commit 5e9d556, extracted
+amplifier).
 
 .. image:: loop_gain.png
    :alt: Loop gain magnitude and phase, slew and settle states, tt
+
+Below about 10 kHz the bench's dc servo, which holds the summing nodes through
+1 GH, adds to the return ratio, so that part of the curves belongs to the
+bench. The crossover and the margins lie far above it.
 
 7 Noise
 -------
@@ -260,7 +270,8 @@ The SNDR row at ss_hot holds with this noise.
 
 The comparator trip offsets come from the offset bench (20 mismatch samples
 at tt, six comparators each, schematic) and the residue offsets from the
-mismatch bench (10 samples at tt, extracted amplifier). The residue offset is
+mismatch bench (10 samples at tt, extracted amplifier), both in the
+fresh-clone CI run of commit 5e9d556. The residue offset is
 the amplifier offset divided by the feedback factor. It is common to every
 code, so the redundancy carries it as a converter offset as long as it stays
 within 240 mV.
@@ -316,13 +327,42 @@ boost state it has a finite gain, a slew rate and a two-pole loop with the
 crossover and margin of the loop bench, and it adds capacitor mismatch,
 comparator offsets, the residue offset, kT/C and the amplifier noise. Its
 bench, model/bench.py, runs at each corner through signoff (bench model) and
-takes every parameter from runs at that corner: the loop, openloop, noise and
-mim decks, the stage without its timer with the boost held for the whole
-phase, for none of it and for the target width, four mismatch samples of the
-offset and mismatch decks, and the kit's MIM mismatch coefficient. It
-compares the full-scale step of the model with the transistors at the end of
-the phase and on the time to 0.15% FS, and converts a 998.5 kHz sine through
-an ideal 8-bit back end for the SNDR. The parameters at each corner are as
+takes every parameter from runs at that corner, as follows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 65
+
+   * - Parameter
+     - Run
+   * - Gain of each boost state
+     - openloop, least over the output levels
+   * - Crossover and margin of each state
+     - loop, the worse of the two DAC codes
+   * - Feedback factor
+     - feedback, with the amplifier's input on the summing nodes
+   * - Slew rate of each state
+     - the stage without its timer, boost held for the whole phase and for
+       none of it, steepest 0.5 ns of the residue
+   * - Start delay, reference, phase length
+     - the stage without its timer at the target width
+   * - Sampling capacitance
+     - mim, one drawn MIM half at the corner, times eight
+   * - Amplifier noise
+     - noise, settle state at the residue (.noise estimate)
+   * - Comparator offset sigma
+     - offset, four mismatch samples at the corner (ss_hot only)
+   * - Residue offset sigma
+     - mismatch, four mismatch samples at the corner (ss_hot only)
+   * - Capacitor mismatch
+     - the kit's MIM coefficient sw_mm_cmim over the drawn side
+   * - Drawn gain and DAC weights
+     - the MIM sizes of spice/mdac.spice
+
+The bench compares the full-scale step of the model with the transistors at
+the end of the phase and on the time to 0.15% FS, and at ss_hot, where the
+specification judges it, converts a 998.5 kHz sine through an ideal 8-bit back
+end for the SNDR. The parameters and the agreement at each corner are as
 follows.
 
 .. include:: tables/model.rst

@@ -139,7 +139,7 @@ holds only without its reserve).
        each with its own row over 10 samples, the offset bound derived from
        the redundancy left beside the comparators' 40 mV. The model draws
        a residue offset whose sigma comes from four mismatch samples of the
-       same deck at its corner.
+       same deck at ss_hot, where its SNDR is judged.
      - mismatch at tt, 10 samples, and the model bench
    * - D2
      - loop.sp put 110 fF on each summing node and had no DAC, flip or
@@ -161,7 +161,9 @@ holds only without its reserve).
      - margin
      - benches/noise.sp runs .noise on the amplifier in its closed amplify
        network in both boost states. The model adds the settle state's
-       output noise to kT/C in its SNDR record.
+       output noise to kT/C in its SNDR record. The estimate is about twice
+       the 120 uV budget, which three attempts by sizing did not reach
+       (notes 9.9 and 9.10). The SNDR row holds with it.
      - noise bench and model bench at every corner
    * - D5
      - The bootswitch bodies sit on a switched node with no isolated well in

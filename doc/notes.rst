@@ -524,6 +524,16 @@ and its fix, in the order it was met.
    operating point. The nodeset that serves openloop failed the
    amplifier-alone loop, which keeps its own shorter set.
 
+8.3 Model bench and the CI run
+   The model bench runs its decks three at a time. At tt it took 6.2
+   minutes (15.5 CPU minutes) while it ran four offset and four mismatch
+   samples at every corner (signoff sim on the tree of commit ee93792). The
+   samples now run only at ss_hot, where the SNDR is judged, because the
+   agreement runs without offsets. The fresh-clone CI run of commit 5e9d556
+   took 30 minutes and 213 CPU minutes on 8 cores. signoff starts the
+   benches in the order of the rows, so the model bench at tt, ss_cold and
+   ff_cold starts about 18 minutes into the run.
+
 9 Model and noise
 -----------------
 
@@ -546,9 +556,10 @@ and its fix, in the order it was met.
    amplifier's inputs left the figure unchanged while the same capacitance
    on the summing nodes moved it to 0.205. benches/feedback.sp now drives
    the MDAC's outputs from ideal sources with the amplifier's inputs on the
-   summing nodes and its outputs on their own load: 0.2228 at tt and 0.2250
-   at ss_hot (extracted amplifier, runs of the deck at commit dfe5467). The
-   plan's 0.22 assumed 110 fF at each summing node.
+   summing nodes and its outputs on their own load: 0.2228 at tt and 0.2251
+   at ss_hot (model bench in the fresh-clone CI run of commit 5e9d556,
+   extracted amplifier). The plan's 0.22 assumed 110 fF at each summing
+   node.
 
 9.4 Input-referred noise twice its budget
    The noise bench gives 225 uV rms (slew state) and 233 uV rms (settle
@@ -590,3 +601,95 @@ and its fix, in the order it was met.
    the same bump stays below 0.2% FS at 16 ns and the boost gains 11.7%
    (same runs). The row judges the speed-up at tt only. The bump is not
    fixed, so the boost gains nothing at slow and cold.
+
+9.9 Amplifier noise budget, three attempts by sizing
+   The noise bench gives 236.7 uV rms at tt and 243.4 uV rms at ss_hot
+   (settle state, schematic) against the 120 uV budget. Three changes of
+   size were run in a copy of the tree at commit ee93792 with signoff sim
+   on signoff/tavboost.toml and --schematic: noise at tt and ss_hot,
+   openloop and loop at tt, ss_hot, ss_cold and ff_cold, headroom at
+   ss_cold and ss_hot, and step at ss_hot. The attempts were the following.
+
+   1. Sinks MB1 and MB2 at W = 16 um, L = 2 um in 12 fingers (W/L 8
+      instead of 24, same current), MDN1 at W = 10.67 um, L = 2 um so that
+      the mirror ratio holds, and MDCN at L = 2.25 um, which lifts the
+      folding nodes by about 40 mV.
+   2. Attempt 1 with the input pair twice as wide (W = 96 um, 8 fingers).
+   3. Attempt 2 with every first-stage device 4/3 as wide (pair 128 um),
+      ML and MO at 7/8 of their width and the Miller capacitors at 480 fF,
+      at the same supply current.
+
+   The settle-state figures were as follows. Noise is referred to the
+   stage input and integrated from 1 kHz to 10 GHz at the outputs.
+
+   ===================================== ======== ======= ======= =======
+   Figure                                Baseline 1       2       3
+   ===================================== ======== ======= ======= =======
+   Noise, tt (uV)                        236.7    188.4   179.9   153.3
+   Noise, ss_hot (uV)                    243.4    194.7   185.7   159.3
+   DC gain, least state, ss_hot (dB)     82.5     80.2    81.4    81.3
+   Loop crossover, settle, ss_hot (MHz)  46.4     46.4    52.1    42.6
+   Phase margin, slew, ff_cold (deg)     78.3     78.3    76.6    80.3
+   Swing limit, slew, ss_hot (mV)        551      530     547     542
+   Supply, settle, tt (uA)               1290     1290    1290    1281
+   Residue error, step, ss_hot (% FS)    0.0123   0.0104  0.0101  0.0092
+   ===================================== ======== ======= ======= =======
+
+   The noise post step refused attempt 3 (9.11), so its figures are the
+   deck's output divided by the drawn gain. None of the attempts is in the
+   design, which keeps the drawn amplifier.
+
+9.10 Fold sinks and high-frequency noise bound the amplifier noise
+   At a fixed loop crossover the input-referred noise power is about
+   kT gamma F/(8 beta Cc), where F is the total output noise power over
+   that of the input pair. F was 10.1 at tt in the baseline, and the
+   estimate gives 233 uV against 237 uV from the bench. The sinks set most
+   of F, because the kit model gives nfet_01v8 at L = 1 um 2.5 times the
+   thermal noise of the lvt pair per unit gm, and their flicker noise adds
+   a fifth of the total. With silent sinks the baseline would still give
+   136 uV at tt. A wider pair buys little gm1 near weak inversion (18% for
+   twice the width, 33% for four times) and lowers the feedback factor
+   with its gate capacitance. Trial runs of the same decks with the first
+   stage 2, 2.5 and 3 times as large, a second stage sized by the slew rule
+   and crossovers of 43, 43 and 36 MHz at ss_hot gave 155, 155 and 150 uV
+   at the outputs (1 kHz to 100 GHz), because the second stage, the
+   nulling resistor, the cascodes and the MDAC switches add about 100 uV
+   above the crossover. At the next stage's sampling capacitor the same
+   runs gave 128, 122 and 114 uV, for 45 to 55% more amplifier current and
+   a feedback factor near 0.18. The budget is out of reach by sizing at
+   this power and settling budget, and the SNDR row holds without it.
+
+9.11 Noise integral not converged with larger Miller capacitors
+   With 480 fF Miller capacitors the last decade of the noise bench (1 to
+   10 GHz) held 10.6% of the output noise power at tt and 11.6% at ss_hot,
+   and amp_figures.py refused the figure. The second stage and the nulling
+   resistor keep their noise above the loop crossover while the in-band
+   noise falls. Integrated to 100 GHz the figure is 156.0 uV at tt. At the
+   next stage's sampling capacitor, which the sampling switch filters, it
+   is 142.6 uV.
+
+9.12 Sink overdrive limited at ff_cold and ss_hot
+   The folding nodes sit lowest at ff_cold (0.27 V in the slew state) and
+   the NMOS cascodes have least margin at ss_hot, because vcn from the MDCN
+   diode rises by 0.19 V from ff_cold to ss_hot. With the sinks at W/L 8
+   and MDCN at L = 2.25 um the sinks keep 12 mV above Vdsat at ff_cold, the
+   cascodes 134 mV at ss_hot, and the gain at ss_hot falls to 80.2 dB. At
+   W/L 6 the gain at ss_hot fell to 77.3 to 77.9 dB for any MDCN length
+   tried.
+
+9.13 vbn1 lags vbp1 after the sink change
+   With the sinks at L = 2 um, vbn1 sits at 0.93 V instead of 0.79 V and
+   moves 63 mV between boost states instead of 34 mV, so it follows the
+   boost edges 0.62 ns (tt) to 0.79 ns (ss_hot) after vbp1, where it was
+   0.2 ns ahead (bias_edges, schematic). RP1 must be resized with any such
+   change of the sinks.
+
+9.14 Low-frequency return ratio of the loop bench
+   The loop bench's return ratio rises to 93.9 dB at 1 kHz with a phase of
+   -69 degrees in the settle state at tt, where the amplifier alone would
+   give a flat gain. With the three 1 GH inductors of its dc servos made
+   1e15 H the same run gives 79.5 dB and -10 degrees at 1 kHz and the same
+   margin, 81.25 degrees at mid-scale (loop bench at tt, extracted
+   amplifier, runs by hand on the deck of commit 5e9d556). Below about
+   10 kHz the servos close a second path, so that part of the loop-gain
+   plot belongs to the bench.

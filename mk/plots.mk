@@ -19,12 +19,14 @@ plots: layout-plot
 # -----------------------------------------------------------------------------
 # Tables of the datasheet from the same runs, doc/tables/*.rst
 # -----------------------------------------------------------------------------
-# RUN names the sign-off run in every table, for example
-# make tables RUN="signoff run of commit abc1234".
+# RUN, DATASHEET_RUN and LINEARITY_RUN name the runs under the tables, for
+# example make tables RUN="the sign-off run of commit abc1234" and so on.
 
 tables:
-	@test -n "$(RUN)" || { echo 'tables: name the sign-off run with RUN="..."'; exit 1; }
-	$(PYTHON) doc/tables.py $(dir $(patsubst %/,%,$(dir $(PLOT_SIGNOFF)))) $(PLOT_DATASHEET) --run "$(RUN)"
+	@test -n "$(RUN)" -a -n "$(DATASHEET_RUN)" -a -n "$(LINEARITY_RUN)" || \
+	    { echo 'tables: name the runs with RUN, DATASHEET_RUN and LINEARITY_RUN'; exit 1; }
+	$(PYTHON) doc/tables.py $(dir $(patsubst %/,%,$(dir $(PLOT_SIGNOFF)))) $(PLOT_DATASHEET) \
+	    --run "$(RUN)" --datasheet-run "$(DATASHEET_RUN)" --linearity-run "$(LINEARITY_RUN)"
 
 # -----------------------------------------------------------------------------
 # Speed-up at the corners that sign-off leaves out

@@ -174,3 +174,12 @@ def test_pending_rows_and_a_row_without_reason(tmp_path):
     path.write_text("datasheet\n")
     with pytest.raises(tables.TableError):
         tables.pending(path)
+
+
+def test_missing_run_writes_nothing(tmp_path, capsys):
+    out = tmp_path / "tables"
+    code = tables.main([str(tmp_path / "signoff"), str(tmp_path / "datasheet"), "--run", "a", "--datasheet-run", "b",
+                        "--linearity-run", "c", "--out", str(out)])
+    assert code == 1
+    assert "missing" in capsys.readouterr().err
+    assert not out.exists()

@@ -76,7 +76,7 @@ def write(path, ratios, trims, hot=True, done_period=8, code=None, line_level=No
 
 
 def hot(path, ratios, trims, settled=4, **options):
-    return warm.measure_hot(warm.read(write(path, ratios, trims, **options), warm.HOT_COLUMNS), 15, settled)
+    return warm.measure_hot(warm.calib.read(write(path, ratios, trims, **options), warm.HOT_COLUMNS), 15, settled)
 
 
 def run(*arguments):
@@ -153,7 +153,7 @@ def test_start_not_at_carried_code_fails(tmp_path):
 
 def test_cal_done_low_fails(tmp_path):
     path = write(tmp_path / "a.txt", [0.9] * 6, [11] * 6)
-    waves = warm.read(path, warm.HOT_COLUMNS)
+    waves = warm.calib.read(path, warm.HOT_COLUMNS)
     waves["v(cal_done)"] = np.zeros_like(waves["time"])
     with pytest.raises(ValueError, match="cal_done is low"):
         warm.measure_hot(waves, 15, 4)
@@ -200,7 +200,7 @@ def cold_record(path, trims, ratios=None, done_period=8):
 
 def test_cold_code_is_the_last_after_cal_done(tmp_path):
     trims = [16, 8, 12, 10, 11, 11, 11, 11] + [11] * 12 + [22] * 4
-    waves = warm.read(cold_record(tmp_path / "a.txt", trims), warm.COLD_COLUMNS)
+    waves = warm.calib.read(cold_record(tmp_path / "a.txt", trims), warm.COLD_COLUMNS)
     error, lock, code = warm.measure_cold(waves, 15, 4)
     assert code == 22
     assert error == pytest.approx(2.0, abs=0.05)
@@ -217,7 +217,7 @@ def test_code_command_prints_the_code_alone(tmp_path):
 def test_cold_without_cal_done_fails(tmp_path):
     path = cold_record(tmp_path / "a.txt", [16] * 10, done_period=12)
     with pytest.raises(ValueError, match="cal_done never rises"):
-        warm.cold_code(warm.read(path, warm.COLD_COLUMNS))
+        warm.cold_code(warm.calib.read(path, warm.COLD_COLUMNS))
 
 
 # --------------------------------------------------------------------------
@@ -232,7 +232,7 @@ def test_missing_file_fails(tmp_path):
 def test_cold_record_read_as_hot_fails(tmp_path):
     path = cold_record(tmp_path / "a.txt", [16] * 8 + [13] * 6)
     with pytest.raises(ValueError, match="columns"):
-        warm.read(path, warm.HOT_COLUMNS)
+        warm.calib.read(path, warm.HOT_COLUMNS)
 
 
 def test_garbled_line_fails(tmp_path):
@@ -247,9 +247,9 @@ def test_truncated_record_fails(tmp_path):
     path = write(tmp_path / "a.txt", [0.9] * 4, [11] * 4)
     path.write_text("\n".join(path.read_text().split("\n")[:2]) + "\n")
     with pytest.raises(ValueError):
-        warm.measure_hot(warm.read(path, warm.HOT_COLUMNS), 15, 2)
+        warm.measure_hot(warm.calib.read(path, warm.HOT_COLUMNS), 15, 2)
 
 
 def test_nan_within_is_reported_as_nan(tmp_path):
-    figures = warm.measure_hot(warm.read(write(tmp_path / "a.txt", [0.8] * 6, [11] * 6), warm.HOT_COLUMNS), 15, 4)
+    figures = warm.measure_hot(warm.calib.read(write(tmp_path / "a.txt", [0.8] * 6, [11] * 6), warm.HOT_COLUMNS), 15, 4)
     assert math.isnan(figures["within_clocks"])

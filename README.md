@@ -28,31 +28,32 @@ bias and CMFB is drawn in Magic, and every stage bench simulates its extraction.
 
 ## 2 Results
 
-The stage gives the following figures (run: `HOME=$(mktemp -d) CI=true bash
-.ci/run` in a fresh clone of commit 74e6cfa, which took 26 minutes on 8 cores
-and ended `SIGNOFF PASS` for signoff/tavboost.toml and for
-signoff/amplifier.toml; the same run of commits 8f825d7 and 682d11c gave the
-same figures). The worst corner is taken over tt, ss_hot, ss_cold and
+doc/datasheet.rst is the stage's datasheet: pins, operating conditions,
+electrical characteristics over the four corners, the boost and calibration
+sequence, noise, mismatch and linearity, power by block, layout and the model,
+each figure with its run. The main figures are given below (run: `HOME=$(mktemp
+-d) CI=true bash .ci/run` in a fresh clone of commit 5e9d556, which took 30
+minutes on 8 cores and ended `SIGNOFF PASS` for signoff/tavboost.toml and for
+signoff/amplifier.toml). The worst corner is taken over tt, ss_hot, ss_cold and
 ff_cold. In the source column, extracted means that the three amplifier leaves
 (amp_core, boost_bias, cmfb) were simulated from their Magic extraction,
 capacitance only, while the MDAC switches, sub-ADC, timer and clock cells
 stayed schematic, because they are not drawn. signoff labels such rows
-"schematic" (see signoff/pending). The SNDR and the agreement come from the
-model, with its parameters from block runs with the extracted amplifier at the
-same corner.
+"schematic" (see signoff/pending). The model rows take their parameters from
+block runs with the extracted amplifier at the same corner.
 
 | Row                                    | Limit          | tt       | Worst corner        | Source    | Bench      |
 |----------------------------------------|----------------|----------|---------------------|-----------|------------|
-| Residue error, -FS then +FS step       | <= 0.15% FS    | 0.0067   | 0.0144 (ss_hot)     | extracted | step       |
+| Residue error, -FS then +FS step       | <= 0.15% FS    | 0.0066   | 0.0144 (ss_hot)     | extracted | step       |
 | Residue error, sine of 32 conversions  | <= 0.15% FS    | 0.0074   | tt only             | extracted | sine       |
-| Residue error, every decision region   | <= 0.15% FS    | 0.0073   | 0.0146 (ss_hot)     | extracted | stair      |
+| Residue error, every decision region   | <= 0.15% FS    | 0.0072   | 0.0145 (ss_hot)     | extracted | stair      |
 | Decision errors                        | 0              | 0        | 0                   | extracted | stair      |
 | Open-loop DC gain, least of 3 states   | >= 74 dB       | 88.5     | 82.4 (ss_hot)       | extracted | openloop   |
 | Phase margin, slew state, in the MDAC  | >= 50 deg      | 78.2     | 77.0 (ff_cold)      | extracted | loop       |
 | Phase margin, settle state, in the MDAC| >= 50 deg      | 80.7     | 79.5 (ff_cold)      | extracted | loop       |
 | Phase margin, drawn amplifier alone    | >= 50 deg      | 76.9     | 76.2 (ff_cold)      | extracted | loop (amplifier) |
 | CMFB phase margin                      | >= 45 deg      | 77.6     | 76.7 (ff_cold)      | extracted | cmloop     |
-| Output common-mode excursion           | <= 140 mV      | 114.6    | 128.3 (ff_cold)     | extracted | step       |
+| Output common-mode excursion           | <= 140 mV      | 114.2    | 128.2 (ff_cold)     | extracted | step       |
 | Stage power at 10 MS/s                 | <= 10 mW       | 2.95     | tt only             | extracted | sine       |
 | Comparator offset, 20 samples at tt    | <= 40 mV       | 14.25    | tt only             | schematic | offset     |
 | Residue offset-free error, 10 samples  | <= 0.15% FS    | 0.0134   | tt only             | extracted | mismatch   |
@@ -60,24 +61,27 @@ same corner.
 | Boost width error after calibration    | <= 15%         | 0.75     | 1.79 (ss_cold)      | schematic | calib      |
 | Boost width error, 10 samples at tt    | <= 15%         | 4.76     | tt only             | schematic | calib      |
 | Clocks to lock                         | <= 64          | 8        | 8                   | schematic | calib      |
-| Common-mode error after power-up       | <= 50 mV       | 4.3      | 21.6 (ff_cold)      | extracted | startup    |
-| Settling speed-up with boost (stretch) | >= 10%         | 17.7     | tt only             | extracted | speedup    |
-| SNDR, model, 8-bit back end            | >= 57 dB       | 60.8     | 60.7 (ss_hot)       | model     | model      |
-| Model against transistors              | <= 0.05% FS    | 0.0027   | 0.0073 (ff_cold)    | model     | model      |
+| Range flag, target inside the range    | 0              | 0        | 0                   | schematic | calib      |
+| Range flag, target beyond code 31      | 1              | 1        | 1                   | schematic | calib_range |
+| Common-mode error after power-up       | <= 50 mV       | 4.3      | 21.7 (ff_cold)      | extracted | startup    |
+| Settling speed-up with boost (stretch) | >= 10%         | 17.5     | tt only             | extracted | speedup    |
+| SNDR, model, 8-bit back end            | >= 57 dB       | ss_hot only | 59.75 (ss_hot)   | model     | model      |
+| Model against transistors, residue     | <= 0.05% FS    | 0.0006   | 0.0060 (ff_cold)    | model     | model      |
+| Model against transistors, time to 0.15% FS | <= 10%    | 5.3      | 5.3 (tt)            | model     | model      |
 | Logic bench failures, reset unknowns   | 0, 0           | 0, 0     | no corner           | RTL       | rtl        |
-| Setup and hold slack, route violations | >= 0, >= 0, 0  | 0.19 ns, 0.105 ns, 0 | slow and fast Liberty | routed | flow |
+| Setup and hold slack, route violations | >= 0, >= 0, 0  | 0.253 ns, 0.115 ns, 0 | slow and fast Liberty | routed | flow |
 
-The residue offset over the 10 mismatch samples at tt ran from -21.1 to +18.6 mV
-(3.1, -0.9, 18.6, -9.0, 17.4, -5.0, 16.4, -11.1, 13.4 and -21.1 mV for seeds 1
-to 10), and the offset-free error from 0.0116 to 0.0134% FS. The 240 mV bound
-is the redundancy that the comparators leave at their 40 mV limit, referred to
-the residue (doc/notes.rst, 7.1). The 140 mV bound on the common-mode excursion
-is the least output headroom of the four corners, at ss_hot (5.4).
-
-Every block's shortest bench also ran at seven crossings of process, supply,
-temperature and passives outside CI (`make crossings`, schematic), and every
-figure met its row. doc/crossings.rst records them. The amplifier's
-input-referred noise has no .noise bench yet, and the model does not carry it.
+The SNDR at ss_hot includes the amplifier's noise, a .noise estimate of 240 uV
+rms at the stage input in the settle state, which is twice the 120 uV budget of
+the plan and stands in signoff/pending as out of reach by sizing (doc/notes.rst,
+9.9 and 9.10). The residue offset over the 10 mismatch samples at tt ran from
+-21.1 to +18.6 mV, and the 240 mV bound is the redundancy that the comparators
+leave at their 40 mV limit, referred to the residue (doc/notes.rst, 7.1). The
+boost gains 11.7% at ss_hot and 16.4% at ff_cold, but nothing at ss_cold
+(doc/notes.rst, 9.8). Every block's shortest bench also ran at seven crossings
+of process, supply, temperature and passives outside CI (`make crossings`,
+schematic), and a calibration made at -40 C held its width at 85 C
+(doc/crossings.rst).
 
 ## 3 Layout
 
@@ -98,7 +102,7 @@ has its own guard ring. The leaves have the following areas.
 
 ![Drawn amplifier leaves: amp_core, boost_bias and cmfb](doc/amplifier_layout.png)
 
-The picture is generated by `make layout-plot` from the built GDS.
+The picture is generated by `make plots` from the built GDS.
 
 ## 4 Use
 
