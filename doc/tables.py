@@ -15,12 +15,14 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "doc"))
 import amp_figures  # noqa: E402
+import plots  # noqa: E402
 
 CONFIGS = ["signoff/tavboost.limits.toml", "signoff/benches/amplifier.toml", "signoff/benches/sub_adc.toml",
            "signoff/benches/timer.toml", "signoff/benches/stage.toml", "signoff/amplifier.limits.toml"]
 CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold"]
-AMPLIFIER_LEAVES = ("amp_core", "boost_bias", "cmfb")
+AMPLIFIER_LEAVES = plots.AMPLIFIER_LEAVES
 BOLTZMANN = 1.380649e-23
 PHASE_NS = 45.0      # phi2 of the 10 MS/s clock
 PERIOD_NS = 100.0
@@ -86,13 +88,13 @@ def view(spec, bench, where, netlist):
     if netlist == "layout":
         return "extracted"
     folder = Path(spec) / bench / where.replace(" sample ", "_sample_")
-    text = needed(folder / "cells.spice").read_text(errors="replace")
-    drawn = [leaf for leaf in AMPLIFIER_LEAVES if f"* {leaf}, extracted by Magic" in text]
-    if len(drawn) == len(AMPLIFIER_LEAVES):
-        return "extracted amplifier"
-    if drawn:
-        raise TableError(f"{folder}: only {drawn} extracted")
-    return "schematic"
+    try:
+        kind = plots.netlist_kind(folder)
+    except plots.PlotError as error:
+        raise TableError(str(error)) from None
+    if kind not in ("schematic", "extracted amplifier"):
+        raise TableError(f"{folder}: {kind} only")
+    return kind
 
 
 # --------------------------------------------------------------------------

@@ -134,7 +134,8 @@ def parameters(corner, width_s, with_sndr):
     """Every model parameter, from block runs at the corner and the netlist.
 
     The mismatch samples that give the offsets run only where the SNDR is
-    wanted, because the agreement runs without offsets.
+    wanted, because the agreement runs without offsets. The plan and table of
+    the step at the target width come back too, for the agreement.
     """
     side = math.sqrt(residue.drawn_half_area())
     with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
@@ -180,7 +181,7 @@ def parameters(corner, width_s, with_sndr):
                         vref=vref, sampling_c=8 * half, temperature_c=float(os.environ.get("SIGNOFF_TEMP", "27")),
                         gain_ratios=residue.drawn_ratios())
     if not with_sndr:
-        return stage, None, {"noise": noise}
+        return stage, None, {"noise": noise}, (plan, table)
 
     offsets = [value for seed in SAMPLE_SEEDS for value in done[("offsets", seed)]]
     residues = [done[("residue", seed)] for seed in SAMPLE_SEEDS]
@@ -189,7 +190,7 @@ def parameters(corner, width_s, with_sndr):
                                     noise_out_v=noise["noise_out_settle_uv"] * 1e-6, ktc=True, seed=DIE_SEED)
     return stage, impairments, {"comparator_offsets_mv": [1e3 * value for value in offsets],
                                 "residue_offsets_mv": [1e3 * value for value in residues],
-                                "noise": noise}
+                                "noise": noise}, (plan, table)
 
 
 def sndr_corners(limits=ROOT / "signoff" / "tavboost.limits.toml"):
@@ -253,7 +254,7 @@ def main():
     corner = Corner(folder, header, netlist)
 
     with_sndr = os.environ.get("SIGNOFF_CORNER", "") in sndr_corners()
-    stage, impairments, samples = parameters(corner, width, with_sndr)
+    stage, impairments, samples, (plan, table) = parameters(corner, width, with_sndr)
     record(folder, stage, impairments, samples)
     for name in ("slew", "settle"):
         print(f"{name}_slew_v_per_us = {getattr(stage, name).slew_v_per_s * 1e-6:.4g}")
@@ -261,8 +262,6 @@ def main():
     print(f"start_delay_ns = {stage.start_delay_s * 1e9:.4g}")
     print(f"noise_out_settle_uv = {samples['noise']['noise_out_settle_uv']:.4g}")
 
-    where = folder / "core_step"
-    plan, table = residue.read_plan(where / "run.log"), residue.read_table(where / "stage.dat")
     converted = residue.conversions(table, plan, residue.drawn_ratios())
     worst = 0.0
     for item in converted:

@@ -194,12 +194,17 @@ def back_end(residue, vref, bits_back=8):
     return (codes + 0.5) * step
 
 
-def digitise(stage, vin, impairments=None, bits_back=8, settled=None):
-    """Input estimate after digital correction with the drawn weights."""
-    residue, bits, _ = convert(stage, vin, impairments, settled)
+def corrected(stage, residue, bits, bits_back=8):
+    """Input estimate from the residue and the decisions, with the drawn weights."""
     gain, weights = stage.gain_ratios
     coarse = (2 * bits - 1) @ np.asarray(weights) * stage.vref
     return (back_end(residue, stage.vref, bits_back) + coarse) / gain
+
+
+def digitise(stage, vin, impairments=None, bits_back=8, settled=None):
+    """Input estimate after digital correction with the drawn weights."""
+    residue, bits, _ = convert(stage, vin, impairments, settled)
+    return corrected(stage, residue, bits, bits_back)
 
 
 def sndr_db(samples, signal_bin):
@@ -229,14 +234,12 @@ def linearity(stage, impairments, bits_back=8, per_code=16):
     counted apart. Returns the DNL and INL of every inner code and the number
     of end codes lost that way.
     """
-    gain, weights = stage.gain_ratios
-    lsb = 2 * stage.vref / gain / 2 ** bits_back
+    lsb = 2 * stage.vref / stage.gain_ratios[0] / 2 ** bits_back
     codes_total = int(round(FULL_SCALE / lsb))
     vin = np.linspace(-FULL_SCALE / 2, FULL_SCALE / 2, codes_total * per_code + 1)[:-1] + lsb / (2 * per_code)
     quiet = replace(impairments, ktc=False, noise_out_v=0.0)
     residue, bits, _ = convert(stage, vin, quiet, settling_map(stage))
-    coarse = (2 * bits - 1) @ np.asarray(weights) * stage.vref
-    estimate = (back_end(residue, stage.vref, bits_back) + coarse) / gain
+    estimate = corrected(stage, residue, bits, bits_back)
     codes = np.round(estimate / lsb + codes_total / 2 - 0.5).astype(int)
     inside = np.abs(residue) < stage.vref
     if not np.any(inside):
