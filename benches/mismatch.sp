@@ -7,6 +7,13 @@ mismatch: -FS then +FS through the stage without its timer, one mismatch sample
 .param hsm_level = 1
 .include stage_untimed.spice
 
+* --------------------------------------------------------------------------
+* input and boost
+* --------------------------------------------------------------------------
+vinp   vinp_s  0 pwl(0 0.9 60n 0.9 61n 0.5 160n 0.5 161n 1.3)
+vinn   vinn_s  0 pwl(0 0.9 60n 0.9 61n 1.3 160n 1.3 161n 0.5)
+vboost boost_s 0 pulse(0 {hsm_level*vdd} 52.5n 0.2n 0.2n {width-0.2n} 100n)
+
 .options method=gear klu
 
 * --------------------------------------------------------------------------
@@ -17,7 +24,7 @@ mismatch: -FS then +FS through the stage without its timer, one mismatch sample
 .control
 save v(vinp) v(vinn) v(vresp) v(vresn) v(vdd) v(vrefp_s) v(vrefn_s)
 + v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6)
-tran 1n 1000n 800n
+tran 1n 300n 100n
 let vin     = v(vinp)-v(vinn)
 let vres    = v(vresp)-v(vresn)
 let vcmo    = (v(vresp)+v(vresn))/2
@@ -32,6 +39,6 @@ let d6 = v(dout6)
 set wr_vecnames
 set wr_singlescale
 wrdata stage.dat vin vres vcmo vref vsupply d1 d2 d3 d4 d5 d6
-echo "plan period=100e-9 first=8 last=9 sample=50.1e-9 end=97.5e-9 rise=52.6e-9"
+echo "plan period=100e-9 first=1 last=2 sample=50.1e-9 end=97.5e-9 rise=52.6e-9"
 .endc
 .end

@@ -6,13 +6,14 @@ speedup: full-scale step with boost on and off
 .include load.spice
 .include stage_supplies.spice
 .include stage_bench.spice
+.include stage_start.spice
 
 .param rst_release = 20n
 .param hsm_level   = 1
 
 * input: mid-scale during calibration, then -FS and +FS
-vinp vinp_s 0 pwl(0 0.9 1160n 0.9 1161n 0.5 1260n 0.5 1261n 1.3)
-vinn vinn_s 0 pwl(0 0.9 1160n 0.9 1161n 1.3 1260n 1.3 1261n 0.5)
+vinp vinp_s 0 pwl(0 0.9 760n 0.9 761n 0.5 860n 0.5 861n 1.3)
+vinn vinn_s 0 pwl(0 0.9 760n 0.9 761n 1.3 860n 1.3 861n 0.5)
 
 * boost held off at the same nominal bias
 * A second stage runs beside the first, with hsm low, from the same ideal
@@ -34,6 +35,8 @@ rhsm_off   hsm_off  0         50
 xoff vdd_off 0 vinp_off vinn_off vrefp_off vrefn_off vrefpa_off vrefna_off vcm_off ibias_off
 + phi1_off phi2_off hsm_off 0 vresp_off vresn_off doff1 doff2 doff3 doff4 doff5 doff6
 + vbn_off phi1_i_off phi1_b_off phi2_i_off phi2_b_off stage_core
+lcmfb_off xoff.xamp.ctrl cmfb_start_off 1G
+bcmfb_off cmfb_start_off 0 v = v(xoff.xamp.vcmref) + (v(vresp_off)+v(vresn_off))/2 - v(vcm_off)
 xload_off vddl 0 vresp_off vresn_off vcm_off phi1_off phi2_off phi2_b_off next_stage_load
 xlinv_off phi2_off 0 0 vddl vddl phi2_b_off sky130_fd_sc_hd__inv_4
 cdo1 doff1 0 10f
@@ -45,13 +48,13 @@ cdo6 doff6 0 10f
 .save v(vinp_off) v(vinn_off) v(vresp_off) v(vresn_off) v(vdd_off)
 + v(doff1) v(doff2) v(doff3) v(doff4) v(doff5) v(doff6)
 
-.tran 1n 1400n
+.tran 1n 1000n
 .options method=gear klu
 
 .control
 set table = stage_on.dat
 run
-echo "plan period=100e-9 first=12 last=13 sample=50.1e-9 end=97.5e-9 rise=52.6e-9"
+echo "plan period=100e-9 first=8 last=9 sample=50.1e-9 end=97.5e-9 rise=52.6e-9"
 .endc
 .include stage_record.spice
 

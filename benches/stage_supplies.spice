@@ -22,7 +22,8 @@ rcm       vcm_s       vcm       20
 ibias vdd_s ibias 10u
 
 * clocks, 100 ns period, 2.5 ns gaps, 0.2 ns edges, 50 ohm
-vphi1 phi1_s 0 pulse(0 {vdd} 0     0.2n 0.2n 49.8n 100n)
+* phi1 is high at the operating point, so the stage starts in its reset.
+vphi1 phi1_s 0 pulse({vdd} 0 50n   0.2n 0.2n 49.8n 100n)
 rphi1 phi1_s phi1 50
 vphi2 phi2_s 0 pulse(0 {vdd} 52.5n 0.2n 0.2n 44.8n 100n)
 rphi2 phi2_s phi2 50

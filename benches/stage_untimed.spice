@@ -1,8 +1,8 @@
 * ==========================================================================
-* stage_untimed.spice   stage without its timer, -FS then +FS
+* stage_untimed.spice   stage without its timer, boost from the deck
 * ==========================================================================
-* The deck sets width (boost pulse) and hsm_level (1 boost on, 0 off)
-* before this include. With hsm_level 0 the boost net stays low.
+* The deck gives the input sources vinp_s and vinn_s, the boost source
+* boost_s, and hsm_level (1 boost on, 0 off).
 .include ../spice/stage_core.spice
 .include ../spice/mdac.spice
 .include ../spice/amplifier.spice
@@ -13,17 +13,14 @@
 .include stage_supplies.spice
 
 * --------------------------------------------------------------------------
-* input, -FS then +FS once the common-mode loop has settled
+* input driver, 50 ohm per side
 * --------------------------------------------------------------------------
-vinp vinp_s 0 pwl(0 0.9 760n 0.9 761n 0.5 860n 0.5 861n 1.3)
-vinn vinn_s 0 pwl(0 0.9 760n 0.9 761n 1.3 860n 1.3 861n 0.5)
 rinp vinp_s vinp 50
 rinn vinn_s vinn 50
 
 * --------------------------------------------------------------------------
-* boost from the rise of phi2 through a kit inverter pair
+* boost from the deck's boost_s through a kit inverter pair
 * --------------------------------------------------------------------------
-vboost boost_s 0 pulse(0 {hsm_level*vdd} 52.5n 0.2n 0.2n {max(width-0.2n, 1p)} 100n)
 xbo1   boost_s 0 0 vdd vdd boost_b sky130_fd_sc_hd__inv_2
 xbo2   boost_b 0 0 vdd vdd boost   sky130_fd_sc_hd__inv_2
 vhsm   hsm_s 0 {hsm_level*vdd}
@@ -35,6 +32,10 @@ rhsm   hsm_s hsm 50
 xdut vdd 0 vinp vinn vrefp vrefn vrefp_adc vrefn_adc vcm ibias
 + phi1 phi2 hsm boost vresp vresn dout1 dout2 dout3 dout4 dout5 dout6
 + vbn phi1_i phi1_b phi2_i phi2_b stage_core
+
+* common-mode loop started at its settled charge, as in stage_start.spice
+lcmfb xdut.xamp.ctrl cmfb_start 1G
+bcmfb cmfb_start 0 v = v(xdut.xamp.vcmref) + (v(vresp)+v(vresn))/2 - v(vcm)
 
 bvddl vddl 0 v=v(vdd_s)
 xload vddl 0 vresp vresn vcm phi1 phi2 phi2_b_load next_stage_load

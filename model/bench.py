@@ -56,6 +56,22 @@ def start_delay(folder, period_start, threshold):
     return float(time[crossing[0]] - edge)
 
 
+def read_states(log_path):
+    """Periods of the slew-state and settle-state conversions, from the deck's states line."""
+    found = [line for line in Path(log_path).read_text(errors="replace").splitlines() if line.startswith("states ")]
+    if len(found) != 1:
+        raise residue.MeasurementError(f"{log_path}: {len(found)} states lines, one expected")
+    states = {}
+    for item in found[0].split()[1:]:
+        key, separator, value = item.partition("=")
+        if not separator or not value.isdigit():
+            raise residue.MeasurementError(f"{log_path}: garbled states item {item}")
+        states[key] = int(value)
+    if sorted(states) != ["settle", "slew"]:
+        raise residue.MeasurementError(f"{log_path}: states {sorted(states)}, slew and settle expected")
+    return states
+
+
 def rms(values):
     """Root mean square about zero, the sigma of a quantity whose mean is zero by symmetry."""
     values = np.asarray(values, dtype=float)
@@ -105,10 +121,11 @@ class Corner:
         return decks.run_deck(self.folder / folder, self.deck(name, seed, **params))
 
     def core(self, folder, width_s):
-        """Stage without its timer, boost driven from the bench, -FS then +FS."""
+        """Stage without its timer: a conversion in each boost state, then -FS and +FS at the width."""
         self.run(folder, "core_step.sp", width=f"{width_s * 1e9:.6g}n", hsm_level=1)
         where = self.folder / folder
-        return where, residue.read_plan(where / "run.log"), residue.read_table(where / "stage.dat")
+        log = where / "run.log"
+        return where, residue.read_plan(log), read_states(log), residue.read_table(where / "stage.dat")
 
     def comparator_offsets(self, seed):
         found = amp_figures.figures(self.run(f"offset_{seed}", "offset.sp", seed),
@@ -140,9 +157,7 @@ def parameters(corner, width_s, with_sndr):
     side = math.sqrt(residue.drawn_half_area())
     with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
         jobs = {
-            "core_slew": pool.submit(corner.core, "core_slew", PHASE_S),
-            "core_settle": pool.submit(corner.core, "core_settle", 0.0),
-            "core_step": pool.submit(corner.core, "core_step", width_s),
+            "core": pool.submit(corner.core, "core", width_s),
             "loop": pool.submit(corner.run, "loop", "loop.sp"),
             "openloop": pool.submit(corner.run, "openloop", "openloop.sp"),
             "feedback": pool.submit(corner.run, "feedback", "feedback.sp"),
@@ -160,13 +175,12 @@ def parameters(corner, width_s, with_sndr):
     beta = amp_figures.feedback_figures(done["feedback"])["feedback_factor"]
     noise = amp_figures.noise_figures(done["noise"])
 
+    where, plan, states, table = done["core"]
     slews = {}
     for name in ("slew", "settle"):
-        _, plan, table = done[f"core_{name}"]
-        start = plan["last"] * plan["period"] + plan["rise"]
+        start = states[name] * plan["period"] + plan["rise"]
         slews[name] = largest_slope(table, start, start + 20e-9)
 
-    where, plan, table = done["core_step"]
     supply = float(np.median(table["vsupply"]))
     delay = start_delay(where, plan["last"] * plan["period"], supply / 2)
     vref = float(np.median(table["vref"]))

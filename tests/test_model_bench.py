@@ -131,3 +131,21 @@ def test_sndr_corners_without_a_row_or_its_corners_fails(tmp_path, text):
     limits.write_text(text)
     with pytest.raises(residue.MeasurementError):
         bench.sndr_corners(limits)
+
+
+def test_states_of_a_known_log(tmp_path):
+    (tmp_path / "run.log").write_text("plan period=100e-9 first=3 last=4\nstates slew=1 settle=2\n")
+    assert bench.read_states(tmp_path / "run.log") == {"slew": 1, "settle": 2}
+
+
+def test_states_keep_their_order(tmp_path):
+    (tmp_path / "run.log").write_text("states settle=1 slew=2\n")
+    assert bench.read_states(tmp_path / "run.log") == {"slew": 2, "settle": 1}
+
+
+@pytest.mark.parametrize("text", ["no states here\n", "states slew=1\n", "states slew=a settle=2\n",
+                                  "states slew=1 settle=2\nstates slew=1 settle=2\n", "states slew settle=2\n"])
+def test_states_missing_or_garbled(tmp_path, text):
+    (tmp_path / "run.log").write_text(text)
+    with pytest.raises(residue.MeasurementError):
+        bench.read_states(tmp_path / "run.log")
