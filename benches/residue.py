@@ -16,7 +16,7 @@ OFFSET_BAND = 0.040
 SETTLE_BAND_PCT = 0.15
 APERTURE_MAX = 2e-9
 APERTURE_STEP = 0.01e-9
-MDAC = Path(__file__).resolve().parent.parent / "spice" / "mdac.spice"
+MDAC = Path(__file__).resolve().parent.parent / "build" / "netlist" / "mdac_array.spice"
 COLUMNS = ("time", "vin", "vres", "vcmo", "vref", "vsupply",
            "d1", "d2", "d3", "d4", "d5", "d6")
 
@@ -88,7 +88,7 @@ def drawn_ratios(path=MDAC):
     """Closed-loop gain and DAC half weights of each side from the drawn MIM sizes."""
     path = Path(path)
     if not path.is_file():
-        raise MeasurementError(f"{path}: no MDAC netlist")
+        raise MeasurementError(f"{path}: no MDAC array netlist (make netlists)")
     pattern = re.compile(r"^x(cf[ab]|cd[1-6])([pn])\s+\S+\s+\S+\s+sky130_fd_pr__cap_mim_m3_1\s+w=([\d.]+)\s+l=([\d.]+)",
                          re.IGNORECASE)
     areas = {"p": {}, "n": {}}
@@ -115,7 +115,7 @@ def drawn_half_area(path=MDAC):
                          re.IGNORECASE)
     path = Path(path)
     if not path.is_file():
-        raise MeasurementError(f"{path}: no MDAC netlist")
+        raise MeasurementError(f"{path}: no MDAC array netlist (make netlists)")
     matches = [pattern.match(line) for line in path.read_text().splitlines()]
     areas = {float(match.group(1)) * float(match.group(2)) for match in matches if match}
     if len(areas) != 1:

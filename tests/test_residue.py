@@ -85,9 +85,10 @@ def test_drawn_ratios_of_the_mdac():
 
 
 def test_drawn_ratios_follow_a_larger_half(tmp_path):
-    text = residue.MDAC.read_text().replace("xcd1p  sump bd1p sky130_fd_pr__cap_mim_m3_1 w=7.9 l=7.9",
-                                            "xcd1p  sump bd1p sky130_fd_pr__cap_mim_m3_1 w=15.8 l=7.9")
-    changed = tmp_path / "mdac.spice"
+    text = residue.MDAC.read_text().replace("XCD1P sump bd1p sky130_fd_pr__cap_mim_m3_1 W=7.9 L=7.9",
+                                            "XCD1P sump bd1p sky130_fd_pr__cap_mim_m3_1 W=15.8 L=7.9")
+    assert text != residue.MDAC.read_text()
+    changed = tmp_path / "mdac_array.spice"
     changed.write_text(text)
     gain, weights = residue.drawn_ratios(changed)
     assert gain == pytest.approx((4.5 + 4.0) / 2)
@@ -95,8 +96,8 @@ def test_drawn_ratios_follow_a_larger_half(tmp_path):
 
 
 def test_drawn_ratios_missing_capacitor(tmp_path):
-    changed = tmp_path / "mdac.spice"
-    changed.write_text("\n".join(line for line in residue.MDAC.read_text().splitlines() if not line.startswith("xcd6n")))
+    changed = tmp_path / "mdac_array.spice"
+    changed.write_text("\n".join(line for line in residue.MDAC.read_text().splitlines() if not line.startswith("XCD6N")))
     with pytest.raises(residue.MeasurementError):
         residue.drawn_ratios(changed)
 
