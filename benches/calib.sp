@@ -53,7 +53,7 @@ xrange cal_out_of_range 0 0 vdd vdd range_seen sky130_fd_sc_hd__inv_1
 * Timer current over ten whole periods after lock, bias diode excluded.
 .control
 save v(phi1) v(phi2) v(rst_n) v(boost) v(cal_done) v(cal_out_of_range) v(fraction) i(vdd)
-tran 20p 2.65u 0 0.2n
+tran 20p 2.65u 0 1n
 meas tran idd avg i(vdd) from=1.6u to=2.6u
 let supply_ua = -idd * 1e6
 print supply_ua

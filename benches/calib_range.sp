@@ -52,7 +52,7 @@ xrange cal_out_of_range 0 0 vdd vdd range_seen sky130_fd_sc_hd__inv_1
 * The record runs past the first tracking decision, 16 clocks after cal_done.
 .control
 save v(phi1) v(phi2) v(rst_n) v(boost) v(cal_done) v(cal_out_of_range) v(fraction)
-tran 20p 2.65u 0 0.2n
+tran 20p 2.65u 0 1n
 set wr_singlescale
 set wr_vecnames
 wrdata calib.txt v(phi1) v(phi2) v(rst_n) v(boost) v(cal_done) v(cal_out_of_range) v(fraction)
