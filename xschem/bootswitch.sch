@@ -80,24 +80,4 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 960 520 0 0 {name=Cboot model=cap_mim_m3_1 W=5
 C {lab_pin.sym} 960 490 0 0 {name=l45 lab=top}
 C {lab_pin.sym} 960 550 0 0 {name=l46 lab=bot}
 T {60 fF, about 5x the gate-node parasitic: a boost near 0.85 vdd} 1000 565 0 0 0.2 0.2 {}
-C {capa.sym} 0 780 0 0 {name=Cw1 m=1 value=2f footprint=1206 device="wire load estimate"}
-C {lab_pin.sym} 0 750 0 0 {name=l47 lab=gate}
-C {lab_pin.sym} 0 810 0 0 {name=l48 lab=vss}
-C {capa.sym} 320 780 0 0 {name=Cw2 m=1 value=2f footprint=1206 device="wire load estimate"}
-C {lab_pin.sym} 320 750 0 0 {name=l49 lab=top}
-C {lab_pin.sym} 320 810 0 0 {name=l50 lab=vss}
-C {capa.sym} 640 780 0 0 {name=Cw3 m=1 value=2f footprint=1206 device="wire load estimate"}
-C {lab_pin.sym} 640 750 0 0 {name=l51 lab=ng}
-C {lab_pin.sym} 640 810 0 0 {name=l52 lab=vss}
-C {capa.sym} 960 780 0 0 {name=Cw5 m=1 value=2f footprint=1206 device="wire load estimate"}
-C {lab_pin.sym} 960 750 0 0 {name=l53 lab=x}
-C {lab_pin.sym} 960 810 0 0 {name=l54 lab=vss}
-C {capa.sym} 0 1040 0 0 {name=Cw4 m=1 value=17f footprint=1206 device="wire load estimate"}
-C {lab_pin.sym} 0 1010 0 0 {name=l55 lab=bot}
-C {lab_pin.sym} 0 1070 0 0 {name=l56 lab=vss}
-T {2 fF wire, 3 fF of MIM bottom plate and 12 fF of isolated p-well (bot) to deep n-well, 24 um2 and 20 um at 1 V reverse from the kit's pw2dn figures. The kit's pw2dn device has a series resistance of 900e-12 ohm um2 over its area, which stalls every transient at the first clock edge, so its capacitance stands here.} 40 1085 0 0 0.2 0.2 {}
-T {Wire loads are estimates until layout.} -400 280 0 0 0.3 0.3 {}
-C {sky130_fd_pr/diode.sym} 720 1040 0 0 {name=Ddn model=model__parasitic__diode_ps2dn area=72 perim=34 spiceprefix=X}
-C {lab_pin.sym} 720 1070 0 0 {name=l59 lab=vss}
-C {lab_pin.sym} 720 1010 0 0 {name=l60 lab=vdd}
-T {deep n-well to substrate, 9 x 8 um} 760 1085 0 0 0.2 0.2 {}
+T {Mmain, Mtrack, Mfollow and Mprot sit in an isolated p-well on bot inside a deep n-well on vdd. Both well junctions come from the extraction as capacitances. The kit's pw2dn device stalls every transient, and Magic extracts no ps2dn device from a deep n-well.} -400 280 0 0 0.2 0.2 {}

@@ -56,9 +56,6 @@ C {lab_pin.sym} 300 90 0 0 {name=l25 lab=b0}
 C {lab_pin.sym} 260 120 0 0 {name=l26 lab=trim0}
 C {lab_pin.sym} 300 150 0 0 {name=l27 lab=vss}
 C {lab_pin.sym} 300 120 0 0 {name=l28 lab=vss}
-C {capa.sym} 380 60 0 0 {name=C7 m=1 value=0.21f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 380 30 0 0 {name=l29 lab=b0}
-C {lab_pin.sym} 380 90 0 0 {name=l30 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 560 0 0 0 {name=C3 model=cap_mim_m3_1 W=1.3 L=1.3 MF=2 spiceprefix=X}
 C {lab_pin.sym} 560 -30 0 0 {name=l31 lab=x}
 C {lab_pin.sym} 560 30 0 0 {name=l32 lab=b1}
@@ -67,9 +64,6 @@ C {lab_pin.sym} 560 90 0 0 {name=l33 lab=b1}
 C {lab_pin.sym} 520 120 0 0 {name=l34 lab=trim1}
 C {lab_pin.sym} 560 150 0 0 {name=l35 lab=vss}
 C {lab_pin.sym} 560 120 0 0 {name=l36 lab=vss}
-C {capa.sym} 640 60 0 0 {name=C8 m=1 value=0.421f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 640 30 0 0 {name=l37 lab=b1}
-C {lab_pin.sym} 640 90 0 0 {name=l38 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 820 0 0 0 {name=C4 model=cap_mim_m3_1 W=1.3 L=1.3 MF=4 spiceprefix=X}
 C {lab_pin.sym} 820 -30 0 0 {name=l39 lab=x}
 C {lab_pin.sym} 820 30 0 0 {name=l40 lab=b2}
@@ -78,9 +72,6 @@ C {lab_pin.sym} 820 90 0 0 {name=l41 lab=b2}
 C {lab_pin.sym} 780 120 0 0 {name=l42 lab=trim2}
 C {lab_pin.sym} 820 150 0 0 {name=l43 lab=vss}
 C {lab_pin.sym} 820 120 0 0 {name=l44 lab=vss}
-C {capa.sym} 900 60 0 0 {name=C9 m=1 value=0.841f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 900 30 0 0 {name=l45 lab=b2}
-C {lab_pin.sym} 900 90 0 0 {name=l46 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1080 0 0 0 {name=C5 model=cap_mim_m3_1 W=1.3 L=1.3 MF=8 spiceprefix=X}
 C {lab_pin.sym} 1080 -30 0 0 {name=l47 lab=x}
 C {lab_pin.sym} 1080 30 0 0 {name=l48 lab=b3}
@@ -89,9 +80,6 @@ C {lab_pin.sym} 1080 90 0 0 {name=l49 lab=b3}
 C {lab_pin.sym} 1040 120 0 0 {name=l50 lab=trim3}
 C {lab_pin.sym} 1080 150 0 0 {name=l51 lab=vss}
 C {lab_pin.sym} 1080 120 0 0 {name=l52 lab=vss}
-C {capa.sym} 1160 60 0 0 {name=C10 m=1 value=1.68f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1160 30 0 0 {name=l53 lab=b3}
-C {lab_pin.sym} 1160 90 0 0 {name=l54 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1340 0 0 0 {name=C6 model=cap_mim_m3_1 W=1.3 L=1.3 MF=16 spiceprefix=X}
 C {lab_pin.sym} 1340 -30 0 0 {name=l55 lab=x}
 C {lab_pin.sym} 1340 30 0 0 {name=l56 lab=b4}
@@ -100,20 +88,8 @@ C {lab_pin.sym} 1340 90 0 0 {name=l57 lab=b4}
 C {lab_pin.sym} 1300 120 0 0 {name=l58 lab=trim4}
 C {lab_pin.sym} 1340 150 0 0 {name=l59 lab=vss}
 C {lab_pin.sym} 1340 120 0 0 {name=l60 lab=vss}
-C {capa.sym} 1420 60 0 0 {name=C11 m=1 value=3.36f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1420 30 0 0 {name=l61 lab=b4}
-C {lab_pin.sym} 1420 90 0 0 {name=l62 lab=vss}
 T {trim: 2^i units of 1.3 x 1.3 um (4.2 fF), one LSB is about 3.2% of the typical delay;} 300 -80 0 0 0.2 0.2 {}
 T {switches scale with their capacitors so that the off-state residue stays binary} 300 -60 0 0 0.2 0.2 {}
-T {bottom-plate parasitic, wire-load estimate until layout (5% of each trim capacitor)} 300 220 0 0 0.2 0.2 {}
 T {in falling starts a constant-current ramp on x, and out falls when x crosses the inverter threshold;} -600 80 0 0 0.2 0.2 {}
 T {in rising clears x at once. The timed edge of x rises, so an open trim switch leaves its bottom plate} -600 100 0 0 0.2 0.2 {}
 T {following x upwards from vss; a falling ramp would pull it below vss into the switch junction.} -600 120 0 0 0.2 0.2 {}
-C {capa.sym} 1000 -420 0 0 {name=C12 m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1000 -450 0 0 {name=l63 lab=p}
-C {lab_pin.sym} 1000 -390 0 0 {name=l64 lab=vss}
-T {wire-load estimate until layout} 1030 -440 0 0 0.2 0.2 {}
-C {capa.sym} 1200 -420 0 0 {name=C13 m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1200 -450 0 0 {name=l65 lab=x}
-C {lab_pin.sym} 1200 -390 0 0 {name=l66 lab=vss}
-T {wire-load estimate until layout} 1230 -440 0 0 0.2 0.2 {}

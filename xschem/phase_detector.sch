@@ -111,22 +111,3 @@ C {lab_pin.sym} 1220 -330 0 0 {name=l69 lab=early}
 C {lab_pin.sym} 1180 -300 0 0 {name=l70 lab=s}
 C {lab_pin.sym} 1220 -270 0 0 {name=l71 lab=vss}
 C {lab_pin.sym} 1220 -300 0 0 {name=l72 lab=vss}
-C {capa.sym} 1200 -120 0 0 {name=C1 m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1200 -150 0 0 {name=l73 lab=m}
-C {lab_pin.sym} 1200 -90 0 0 {name=l74 lab=vss}
-C {capa.sym} 1320 -120 0 0 {name=C2 m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1320 -150 0 0 {name=l75 lab=mb}
-C {lab_pin.sym} 1320 -90 0 0 {name=l76 lab=vss}
-C {capa.sym} 1440 -120 0 0 {name=C3 m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1440 -150 0 0 {name=l77 lab=mf}
-C {lab_pin.sym} 1440 -90 0 0 {name=l78 lab=vss}
-C {capa.sym} 1560 -120 0 0 {name=C4 m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1560 -150 0 0 {name=l79 lab=s}
-C {lab_pin.sym} 1560 -90 0 0 {name=l80 lab=vss}
-C {capa.sym} 1680 -120 0 0 {name=C5 m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1680 -150 0 0 {name=l81 lab=sb}
-C {lab_pin.sym} 1680 -90 0 0 {name=l82 lab=vss}
-C {capa.sym} 1800 -120 0 0 {name=C6 m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1800 -150 0 0 {name=l83 lab=sf}
-C {lab_pin.sym} 1800 -90 0 0 {name=l84 lab=vss}
-T {wire-load estimates until layout} 1200 -40 0 0 0.2 0.2 {}

@@ -22,10 +22,3 @@ C {lab_pin.sym} 300 0 0 0 {name=l6 lab=en_b}
 C {lab_pin.sym} 340 30 0 0 {name=l7 lab=a}
 C {lab_pin.sym} 340 0 0 0 {name=l8 lab=vdd}
 T {2x Mn width for a flat Ron across the range; shortest lvt length} 360 45 0 0 0.2 0.2 {}
-C {capa.sym} 0 260 0 0 {name=Cw1 m=1 value=2f footprint=1206 device="wire load estimate"}
-C {lab_pin.sym} 0 230 0 0 {name=l9 lab=a}
-C {lab_pin.sym} 0 290 0 0 {name=l10 lab=vss}
-C {capa.sym} 320 260 0 0 {name=Cw2 m=1 value=2f footprint=1206 device="wire load estimate"}
-C {lab_pin.sym} 320 230 0 0 {name=l11 lab=b}
-C {lab_pin.sym} 320 290 0 0 {name=l12 lab=vss}
-T {Wire loads are estimates until layout.} -400 280 0 0 0.3 0.3 {}
