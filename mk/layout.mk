@@ -1,12 +1,13 @@
 # =============================================================================
-# layout.mk                drawn amplifier leaves in Magic
+# layout.mk                drawn leaves and the stage floorplan in Magic
 # =============================================================================
 MAGIC        := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-LAYOUT_TCL   := $(wildcard layout/*.tcl)
+LEAF_TCL     := $(filter-out layout/floorplan.tcl,$(wildcard layout/*.tcl))
+LEAF_GDS     := $(patsubst layout/%.tcl,build/layout/%.gds,$(LEAF_TCL))
 
 .PHONY: layout
 
-layout: $(patsubst layout/%.tcl,build/layout/%.gds,$(LAYOUT_TCL))
+layout: $(LEAF_GDS) build/layout/floorplan.gds
 
 signoff stage: layout
 
@@ -18,7 +19,11 @@ build/layout/%.gds: layout/%.tcl
 	cd $(@D) && $(MAGIC) $(abspath $<) >$*.log 2>&1 </dev/null || { cat $*.log; exit 1; }
 	@test -s $@ || { echo "$@: not written"; cat $(@D)/$*.log; exit 1; }
 
-# picture of the three leaves, doc/amplifier_layout.png (KLayout's Python)
+# The floorplan places every drawn leaf and prints the wire estimates of the
+# nets between them into its log.
+build/layout/floorplan.gds: $(LEAF_GDS)
+
+# pictures of the drawn leaves and the floorplan (KLayout's Python)
 PYTHON_EXE ?= python3
 
 .PHONY: layout-plot

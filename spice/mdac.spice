@@ -41,9 +41,46 @@ xsi4n  vdd vss vinn bd4n phi1d phi1d_b bootswitch
 xsi5n  vdd vss vinn bd5n phi1d phi1d_b bootswitch
 xsi6n  vdd vss vinn bd6n phi1d phi1d_b bootswitch
 
-* block nets
-cwvinp    vinp vss 10f
-cwvinn    vinn vss 10f
-cwvrefp   vrefp vss 10f
-cwvrefn   vrefn vss 10f
+* ------------------------------------------------------------------------
+* wire loads from layout/floorplan.tcl
+* ------------------------------------------------------------------------
+* Half-perimeter of each net's pins in the floorplan times the kit's
+* capacitance per length of an isolated wire of its metal (metal2 0.0466,
+* metal3 0.0437, metal4 0.0467 fF/um). Bottom plates run on metal2, the
+* outputs on metal4, inputs and clocks on metal3.
+cwbd1p    bd1p     vss   1.50f
+cwbd2p    bd2p     vss   2.28f
+cwbd3p    bd3p     vss   5.11f
+cwbd4p    bd4p     vss   2.83f
+cwbd5p    bd5p     vss   2.11f
+cwbd6p    bd6p     vss   2.88f
+cwbfp     bfp      vss   7.79f
+cwbd1n    bd1n     vss   0.74f
+cwbd2n    bd2n     vss   3.29f
+cwbd3n    bd3n     vss   4.34f
+cwbd4n    bd4n     vss   3.60f
+cwbd5n    bd5n     vss   1.35f
+cwbd6n    bd6n     vss   3.65f
+cwbfn     bfn      vss   8.87f
+cwoutp    outp     vss   8.54f                             $ array to the flip switches
+cwoutn    outn     vss   6.95f
+cwvinp    vinp     vss   6.18f                             $ among the input switches
+cwvinn    vinn     vss   6.18f
+cwphi1d   phi1d    vss   6.18f
+cwphi1db  phi1d_b  vss   6.18f
+cwphi2    phi2     vss   4.51f
+cwphi2b   phi2_b   vss   4.51f
+
+* The corridor to the amplifier keeps the array's pitch, so each summing wire
+* has vss on both sides and no clock within 3.6 um, where the kit's coupling
+* ends. What is left is the crossing of each summing wire over the
+* amplifier's two output tracks.
+ccspop    sump     outp  0.022f
+ccspon    sump     outn  0.022f
+ccsnop    sumn     outp  0.022f
+ccsnon    sumn     outn  0.022f
+
+* block nets without a floorplan source
+cwvrefp   vrefp    vss   10f
+cwvrefn   vrefn    vss   10f
 .ends mdac

@@ -51,7 +51,7 @@ C {ipin.sym} -400 1720 0 0 {name=p44 lab=pln3}
 C {ipin.sym} -400 1760 0 0 {name=p45 lab=pln4}
 C {ipin.sym} -400 1800 0 0 {name=p46 lab=pln5}
 C {ipin.sym} -400 1840 0 0 {name=p47 lab=pln6}
-T {outp and outn only pass through, so their routes run beside the summing nodes inside the array} -400 1890 0 0 0.3 0.3 {}
+T {outp and outn only pass through the array to its amplifier edge, with vss between them and the summing routes, so that their coupling is in the extraction} -400 1890 0 0 0.3 0.3 {}
 T {side p} 0 -120 0 0 0.4 0.4 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=CFAP model=cap_mim_m3_1 W=7.9 L=7.9 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=sump}
@@ -236,52 +236,3 @@ C {lab_pin.sym} 0 1370 0 0 {name=l133 lab=sumn}
 C {lab_pin.sym} -40 1400 0 0 {name=l134 lab=phi1}
 C {lab_pin.sym} 0 1430 0 0 {name=l135 lab=vrefn}
 C {lab_pin.sym} 0 1400 0 0 {name=l136 lab=vss}
-T {wire loads and bottom-plate parasitics, estimates until drawn} 0 1560 0 0 0.3 0.3 {}
-C {capa.sym} 0 1660 0 0 {name=Cwsp m=1 value=20f footprint=1206 device="wire load estimate"}
-C {lab_pin.sym} 0 1630 0 0 {name=l137 lab=sump}
-C {lab_pin.sym} 0 1690 0 0 {name=l138 lab=vss}
-C {capa.sym} 100 1660 0 0 {name=Cbfp m=1 value=12.5f footprint=1206 device="wire load estimate"}
-C {lab_pin.sym} 100 1630 0 0 {name=l139 lab=bfp}
-C {lab_pin.sym} 100 1690 0 0 {name=l140 lab=vss}
-C {capa.sym} 200 1660 0 0 {name=Cbd1p m=1 value=6.25f footprint=1206 device="wire load estimate"}
-C {lab_pin.sym} 200 1630 0 0 {name=l141 lab=bd1p}
-C {lab_pin.sym} 200 1690 0 0 {name=l142 lab=vss}
-C {capa.sym} 300 1660 0 0 {name=Cbd2p m=1 value=6.25f footprint=1206 device="wire load estimate"}
-C {lab_pin.sym} 300 1630 0 0 {name=l143 lab=bd2p}
-C {lab_pin.sym} 300 1690 0 0 {name=l144 lab=vss}
-C {capa.sym} 400 1660 0 0 {name=Cbd3p m=1 value=6.25f footprint=1206 device="wire load estimate"}
-C {lab_pin.sym} 400 1630 0 0 {name=l145 lab=bd3p}
-C {lab_pin.sym} 400 1690 0 0 {name=l146 lab=vss}
-C {capa.sym} 500 1660 0 0 {name=Cbd4p m=1 value=6.25f footprint=1206 device="wire load estimate"}
-C {lab_pin.sym} 500 1630 0 0 {name=l147 lab=bd4p}
-C {lab_pin.sym} 500 1690 0 0 {name=l148 lab=vss}
-C {capa.sym} 600 1660 0 0 {name=Cbd5p m=1 value=6.25f footprint=1206 device="wire load estimate"}
-C {lab_pin.sym} 600 1630 0 0 {name=l149 lab=bd5p}
-C {lab_pin.sym} 600 1690 0 0 {name=l150 lab=vss}
-C {capa.sym} 700 1660 0 0 {name=Cbd6p m=1 value=6.25f footprint=1206 device="wire load estimate"}
-C {lab_pin.sym} 700 1630 0 0 {name=l151 lab=bd6p}
-C {lab_pin.sym} 700 1690 0 0 {name=l152 lab=vss}
-C {capa.sym} 0 1860 0 0 {name=Cwsn m=1 value=20f footprint=1206 device="wire load estimate"}
-C {lab_pin.sym} 0 1830 0 0 {name=l153 lab=sumn}
-C {lab_pin.sym} 0 1890 0 0 {name=l154 lab=vss}
-C {capa.sym} 100 1860 0 0 {name=Cbfn m=1 value=12.5f footprint=1206 device="wire load estimate"}
-C {lab_pin.sym} 100 1830 0 0 {name=l155 lab=bfn}
-C {lab_pin.sym} 100 1890 0 0 {name=l156 lab=vss}
-C {capa.sym} 200 1860 0 0 {name=Cbd1n m=1 value=6.25f footprint=1206 device="wire load estimate"}
-C {lab_pin.sym} 200 1830 0 0 {name=l157 lab=bd1n}
-C {lab_pin.sym} 200 1890 0 0 {name=l158 lab=vss}
-C {capa.sym} 300 1860 0 0 {name=Cbd2n m=1 value=6.25f footprint=1206 device="wire load estimate"}
-C {lab_pin.sym} 300 1830 0 0 {name=l159 lab=bd2n}
-C {lab_pin.sym} 300 1890 0 0 {name=l160 lab=vss}
-C {capa.sym} 400 1860 0 0 {name=Cbd3n m=1 value=6.25f footprint=1206 device="wire load estimate"}
-C {lab_pin.sym} 400 1830 0 0 {name=l161 lab=bd3n}
-C {lab_pin.sym} 400 1890 0 0 {name=l162 lab=vss}
-C {capa.sym} 500 1860 0 0 {name=Cbd4n m=1 value=6.25f footprint=1206 device="wire load estimate"}
-C {lab_pin.sym} 500 1830 0 0 {name=l163 lab=bd4n}
-C {lab_pin.sym} 500 1890 0 0 {name=l164 lab=vss}
-C {capa.sym} 600 1860 0 0 {name=Cbd5n m=1 value=6.25f footprint=1206 device="wire load estimate"}
-C {lab_pin.sym} 600 1830 0 0 {name=l165 lab=bd5n}
-C {lab_pin.sym} 600 1890 0 0 {name=l166 lab=vss}
-C {capa.sym} 700 1860 0 0 {name=Cbd6n m=1 value=6.25f footprint=1206 device="wire load estimate"}
-C {lab_pin.sym} 700 1830 0 0 {name=l167 lab=bd6n}
-C {lab_pin.sym} 700 1890 0 0 {name=l168 lab=vss}
