@@ -13,7 +13,7 @@
 xmirror vbp vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58            $ 10 uA from vbn
 xdiode  vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58          $ starve cells W=15 carry 19 uA
 xdecap  vdd vbp vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=20 ad=8.7 as=8.7 pd=60.58 ps=60.58         $ about 5 pF, inverted at 1.2 V
-cwvbp   vbp vss 10f
+cwvbp   vbp vss 6.64f                                                                       $ floorplan, nine cells
 
 * --------------------------------------------------------------------------
 * chain, N = 8 cells, tap k = 2 ends the boost pulse
@@ -44,16 +44,17 @@ xtap7   tap7 vss vss vdd vdd arrive7 sky130_fd_sc_hd__inv_1
 xtap8   tap8 vss vss vdd vdd arrive8 sky130_fd_sc_hd__inv_1
 xtap9   tail vss vss vdd vdd arrive9 sky130_fd_sc_hd__inv_1
 
-* chain wire loads
+* chain wire loads, from layout/floorplan.tcl (metal3, 0.0437 fF/um); the
+* chain turns twice in its three rows, so the taps at the turns run shorter
 cwstart start vss 2f
-cwtap1  tap1  vss 2f
-cwtap2  tap2  vss 2f
-cwtap3  tap3  vss 2f
-cwtap4  tap4  vss 2f
-cwtap5  tap5  vss 2f
-cwtap6  tap6  vss 2f
-cwtap7  tap7  vss 2f
-cwtap8  tap8  vss 2f
+cwtap1  tap1  vss 2.13f
+cwtap2  tap2  vss 2.13f
+cwtap3  tap3  vss 1.19f
+cwtap4  tap4  vss 2.29f
+cwtap5  tap5  vss 2.29f
+cwtap6  tap6  vss 1.19f
+cwtap7  tap7  vss 2.13f
+cwtap8  tap8  vss 2.13f
 cwtail  tail  vss 2f
 
 * --------------------------------------------------------------------------
@@ -105,17 +106,17 @@ xdone_2 done_n vss vss vdd vdd cal_done sky130_fd_sc_hd__inv_2
 xrange_1 range_l vss vss vdd vdd range_n sky130_fd_sc_hd__inv_1
 xrange_2 range_n vss vss vdd vdd cal_out_of_range sky130_fd_sc_hd__inv_2
 
-* trim lines run the length of the chain
-cwta4 ta4 vss 10f
-cwta3 ta3 vss 10f
-cwta2 ta2 vss 10f
-cwta1 ta1 vss 10f
-cwta0 ta0 vss 10f
-cwtb4 tb4 vss 10f
-cwtb3 tb3 vss 10f
-cwtb2 tb2 vss 10f
-cwtb1 tb1 vss 10f
-cwtb0 tb0 vss 10f
+* trim lines run the length of the chain (floorplan)
+cwta4 ta4 vss 5.51f
+cwta3 ta3 vss 5.51f
+cwta2 ta2 vss 5.51f
+cwta1 ta1 vss 5.51f
+cwta0 ta0 vss 5.51f
+cwtb4 tb4 vss 5.51f
+cwtb3 tb3 vss 5.51f
+cwtb2 tb2 vss 5.51f
+cwtb1 tb1 vss 5.51f
+cwtb0 tb0 vss 5.51f
 cwdone  cal_done vss 10f
 cwrange cal_out_of_range vss 10f
 .ends

@@ -64,8 +64,6 @@ cwbd6n    bd6n     vss   3.65f
 cwbfn     bfn      vss   8.87f
 cwoutp    outp     vss   8.54f                             $ array to the flip switches
 cwoutn    outn     vss   6.95f
-cwvinp    vinp     vss   6.18f                             $ among the input switches
-cwvinn    vinn     vss   6.18f
 cwphi1d   phi1d    vss   6.18f
 cwphi1db  phi1d_b  vss   6.18f
 cwphi2    phi2     vss   4.51f

@@ -34,7 +34,22 @@ xo4 t4 vss vss vdd vdd d4 sky130_fd_sc_hd__buf_2
 xo5 t5 vss vss vdd vdd d5 sky130_fd_sc_hd__buf_2
 xo6 t6 vss vss vdd vdd d6 sky130_fd_sc_hd__buf_2
 
-* block nets
+* ------------------------------------------------------------------------
+* wire loads from layout/floorplan.tcl
+* ------------------------------------------------------------------------
+* Half-perimeter of each net's pins in the floorplan times the kit's
+* capacitance per length of an isolated wire (metal3 0.0437, metal4 0.0467
+* fF/um). The summing nodes and outputs run the corridor to the amplifier on
+* metal4, the input and vbn on metal3 to every switch and comparator.
+cwsump   sump   vss   1.69f
+cwsumn   sumn   vss   1.47f
+cwvresp  vresp  vss   2.38f
+cwvresn  vresn  vss   2.91f
+cwvinp   vinp   vss  14.15f
+cwvinn   vinn   vss  14.15f
+cwvb     vbn    vss  11.06f
+
+* decoder nets, kit cells not placed in the floorplan
 cwt1 t1 vss 10f
 cwt2 t2 vss 10f
 cwt3 t3 vss 10f
@@ -47,5 +62,4 @@ cwb3 t3_b vss 10f
 cwb4 t4_b vss 10f
 cwb5 t5_b vss 10f
 cwb6 t6_b vss 10f
-cwvb vbn vss 10f
 .ends stage_core

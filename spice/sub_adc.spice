@@ -57,26 +57,31 @@ xrf6n  vdd vss tap3  bn6 phi2 phi2_b tgate
 xcmp6  vdd vss vbn bp6 bn6 vrefn_adc phi1 phi2 t6 t6_b comparator
 
 * --------------------------------------------------------------------------
-* wire loads until drawn
+* wire loads from layout/floorplan.tcl
 * --------------------------------------------------------------------------
-cwt3   tap3  vss 10f
-cwt5   tap5  vss 10f
-cwt7   tap7  vss 10f
-cwt9   tap9  vss 10f
-cwt11  tap11 vss 10f
-cwt13  tap13 vss 10f
-cwp1   bp1   vss 10f
-cwn1   bn1   vss 10f
-cwp2   bp2   vss 10f
-cwn2   bn2   vss 10f
-cwp3   bp3   vss 10f
-cwn3   bn3   vss 10f
-cwp4   bp4   vss 10f
-cwn4   bn4   vss 10f
-cwp5   bp5   vss 10f
-cwn5   bn5   vss 10f
-cwp6   bp6   vss 10f
-cwn6   bn6   vss 10f
+* Half-perimeter of each net's pins in the floorplan, metal3 at 0.0437 fF/um:
+* each comparator input joins its bootswitch and reference gate, each tap
+* its reference gates on both sides of the comparator row.
+cwt3   tap3  vss 7.89f
+cwt5   tap5  vss 5.27f
+cwt7   tap7  vss 2.65f
+cwt9   tap9  vss 1.95f
+cwt11  tap11 vss 4.57f
+cwt13  tap13 vss 7.19f
+cwp1   bp1   vss 3.31f
+cwn1   bn1   vss 2.82f
+cwp2   bp2   vss 3.31f
+cwn2   bn2   vss 2.82f
+cwp3   bp3   vss 3.31f
+cwn3   bn3   vss 2.82f
+cwp4   bp4   vss 3.31f
+cwn4   bn4   vss 2.82f
+cwp5   bp5   vss 3.31f
+cwn5   bn5   vss 2.82f
+cwp6   bp6   vss 3.31f
+cwn6   bn6   vss 2.82f
+
+* outputs to the decoder, whose kit cells the floorplan does not place
 cwo1   t1    vss 10f
 cwo2   t2    vss 10f
 cwo3   t3    vss 10f
