@@ -193,50 +193,3 @@ C {lab_pin.sym} 980 1270 0 0 {name=l129 lab=vdd}
 C {lab_pin.sym} 940 1300 0 0 {name=l130 lab=qi}
 C {lab_pin.sym} 980 1330 0 0 {name=l131 lab=q_b}
 C {lab_pin.sym} 980 1300 0 0 {name=l132 lab=vdd}
-C {capa.sym} 1280 1300 0 0 {name=Cwbp m=1 value=14.5f footprint=1206 device="wire load estimate"}
-C {lab_pin.sym} 1280 1270 0 0 {name=l133 lab=botp}
-C {lab_pin.sym} 1280 1330 0 0 {name=l134 lab=vss}
-T {MIM bottom plate, 5%, plus 2 fF wire} 1320 1345 0 0 0.2 0.2 {}
-C {capa.sym} 1600 1300 0 0 {name=Cwbn m=1 value=14.5f footprint=1206 device="wire load estimate"}
-C {lab_pin.sym} 1600 1270 0 0 {name=l135 lab=botn}
-C {lab_pin.sym} 1600 1330 0 0 {name=l136 lab=vss}
-C {capa.sym} 0 1560 0 0 {name=Cw1 m=1 value=2f footprint=1206 device="wire load estimate"}
-C {lab_pin.sym} 0 1530 0 0 {name=l137 lab=topp}
-C {lab_pin.sym} 0 1590 0 0 {name=l138 lab=vss}
-C {capa.sym} 320 1560 0 0 {name=Cw2 m=1 value=2f footprint=1206 device="wire load estimate"}
-C {lab_pin.sym} 320 1530 0 0 {name=l139 lab=topn}
-C {lab_pin.sym} 320 1590 0 0 {name=l140 lab=vss}
-C {capa.sym} 640 1560 0 0 {name=Cw3 m=1 value=2f footprint=1206 device="wire load estimate"}
-C {lab_pin.sym} 640 1530 0 0 {name=l141 lab=pbias}
-C {lab_pin.sym} 640 1590 0 0 {name=l142 lab=vss}
-C {capa.sym} 960 1560 0 0 {name=Cw4 m=1 value=2f footprint=1206 device="wire load estimate"}
-C {lab_pin.sym} 960 1530 0 0 {name=l143 lab=tail}
-C {lab_pin.sym} 960 1590 0 0 {name=l144 lab=vss}
-C {capa.sym} 1280 1560 0 0 {name=Cw5 m=1 value=2f footprint=1206 device="wire load estimate"}
-C {lab_pin.sym} 1280 1530 0 0 {name=l145 lab=op}
-C {lab_pin.sym} 1280 1590 0 0 {name=l146 lab=vss}
-C {capa.sym} 1600 1560 0 0 {name=Cw6 m=1 value=2f footprint=1206 device="wire load estimate"}
-C {lab_pin.sym} 1600 1530 0 0 {name=l147 lab=om}
-C {lab_pin.sym} 1600 1590 0 0 {name=l148 lab=vss}
-C {capa.sym} 0 1820 0 0 {name=Cw7 m=1 value=2f footprint=1206 device="wire load estimate"}
-C {lab_pin.sym} 0 1790 0 0 {name=l149 lab=lt}
-C {lab_pin.sym} 0 1850 0 0 {name=l150 lab=vss}
-C {capa.sym} 320 1820 0 0 {name=Cw8 m=1 value=2f footprint=1206 device="wire load estimate"}
-C {lab_pin.sym} 320 1790 0 0 {name=l151 lab=xs}
-C {lab_pin.sym} 320 1850 0 0 {name=l152 lab=vss}
-C {capa.sym} 640 1820 0 0 {name=Cw9 m=1 value=2f footprint=1206 device="wire load estimate"}
-C {lab_pin.sym} 640 1790 0 0 {name=l153 lab=xr}
-C {lab_pin.sym} 640 1850 0 0 {name=l154 lab=vss}
-C {capa.sym} 960 1820 0 0 {name=Cw10 m=1 value=2f footprint=1206 device="wire load estimate"}
-C {lab_pin.sym} 960 1790 0 0 {name=l155 lab=ss}
-C {lab_pin.sym} 960 1850 0 0 {name=l156 lab=vss}
-C {capa.sym} 1280 1820 0 0 {name=Cw11 m=1 value=2f footprint=1206 device="wire load estimate"}
-C {lab_pin.sym} 1280 1790 0 0 {name=l157 lab=rr}
-C {lab_pin.sym} 1280 1850 0 0 {name=l158 lab=vss}
-C {capa.sym} 1600 1820 0 0 {name=Cw12 m=1 value=2f footprint=1206 device="wire load estimate"}
-C {lab_pin.sym} 1600 1790 0 0 {name=l159 lab=qi}
-C {lab_pin.sym} 1600 1850 0 0 {name=l160 lab=vss}
-C {capa.sym} 0 2080 0 0 {name=Cw13 m=1 value=2f footprint=1206 device="wire load estimate"}
-C {lab_pin.sym} 0 2050 0 0 {name=l161 lab=qbi}
-C {lab_pin.sym} 0 2110 0 0 {name=l162 lab=vss}
-T {Wire loads are estimates until layout.} -400 440 0 0 0.3 0.3 {}
