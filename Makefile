@@ -6,7 +6,7 @@ PDK_ROOT   ?= /opt/pdk
 XSCHEMRC   := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 PYTHON     ?= python3
 CONFIG     := signoff/tavboost.toml
-CONFIGS    := signoff/tavboost.toml signoff/amplifier.toml
+CONFIGS    := signoff/tavboost.toml signoff/amplifier.toml signoff/mdac.toml signoff/sub_adc.toml signoff/timer.toml
 
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS   := $(patsubst xschem/%.sch,build/netlist/%.spice,$(SCHEMATICS))

@@ -26,7 +26,8 @@ import calib    # noqa: E402
 import residue  # noqa: E402
 
 SWEEP = ROOT / "doc" / "boost_sweep.csv"
-LAYOUT = ROOT / "build" / "layout" / "amplifier_layout.png"
+LEAVES = ROOT / "build" / "layout" / "leaves_layout.png"
+FLOORPLAN = ROOT / "build" / "layout" / "floorplan_layout.png"
 SIZE_IN = (8.0, 5.0)
 DPI = 100
 OFFSET_SAMPLES = 20
@@ -34,7 +35,6 @@ MISMATCH_SAMPLES = 10
 COMPARATORS = 6
 WIDTH_TOLERANCE = 0.15
 ERROR_FLOOR_PCT = 1e-3
-AMPLIFIER_LEAVES = ("amp_core", "boost_bias", "cmfb")
 MAX_BYTES = 100_000
 PALETTE = 64
 
@@ -77,14 +77,27 @@ def needed(path):
 
 
 def netlist_kind(folder):
-    """Whether the run simulated the amplifier leaves from their extraction."""
-    text = needed(folder / "cells.spice").read_text(errors="replace")
-    drawn = [leaf for leaf in AMPLIFIER_LEAVES if f"* {leaf}, extracted by Magic" in text]
-    if not drawn:
+    """Whether the run simulated every cell of its deck from an extraction, or which it did not."""
+    lines = needed(folder / "cells.spice").read_text(errors="replace").splitlines()
+    cells = {}
+    for above, line in zip([""] + lines, lines):
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt":
+            name = words[1]
+            if above.strip() == f"* {name}, extracted by Magic":
+                cells[name] = True
+            elif above.strip() == f"* {name}":
+                cells[name] = False
+            else:
+                raise PlotError(f"{shown(folder / 'cells.spice')}: subcircuit {name} without its header line")
+    if not cells:
+        raise PlotError(f"{shown(folder / 'cells.spice')}: no cell")
+    schematic = sorted(name for name, extracted in cells.items() if not extracted)
+    if not schematic:
+        return "extracted"
+    if len(schematic) == len(cells):
         return "schematic"
-    if len(drawn) == len(AMPLIFIER_LEAVES):
-        return "extracted amplifier"
-    return "extracted " + ", ".join(drawn)
+    return "extracted but " + ", ".join(schematic)
 
 
 def printed(path, name):
@@ -249,13 +262,13 @@ def boost_sweep(sweep=SWEEP):
     return figure, [sweep]
 
 
-def layout(picture=LAYOUT):
+def layout(picture, title):
     image = matplotlib.image.imread(needed(picture))
     figure, axes = new_figure()
     axis = axes[0][0]
     axis.imshow(image, interpolation="antialiased")
     axis.set_axis_off()
-    axis.set_title("Amplifier leaves amp_core, boost_bias and cmfb, left to right (Magic, make layout)", fontsize=10)
+    axis.set_title(title, fontsize=10)
     return figure, [picture]
 
 
@@ -296,7 +309,8 @@ def main(argv=None):
     parser.add_argument("signoff", type=Path, help="sign-off spec folder (build/signoff/tavboost/spec)")
     parser.add_argument("datasheet", type=Path, help="datasheet run folder (build/runs/datasheet)")
     parser.add_argument("--out", type=Path, default=ROOT / "doc", help="folder for the PNG files")
-    parser.add_argument("--layout", type=Path, default=LAYOUT, help="layout render of layout/plot.py")
+    parser.add_argument("--leaves", type=Path, default=LEAVES, help="render of the drawn leaves by layout/plot.py")
+    parser.add_argument("--floorplan", type=Path, default=FLOORPLAN, help="render of the floorplan by layout/plot.py")
     options = parser.parse_args(argv)
 
     plots = {"settling": lambda: settling(options.signoff, options.datasheet),
@@ -304,7 +318,12 @@ def main(argv=None):
              "offsets": lambda: offsets(options.signoff),
              "calibration": lambda: calibration(options.signoff),
              "boost_sweep": boost_sweep,
-             "amplifier_layout": lambda: layout(options.layout)}
+             "leaves_layout": lambda: layout(options.leaves, "Drawn leaves: amp_core, boost_bias, cmfb, mdac_array; "
+                                             "comparator, ladder, delay_cell,\nphase_detector, bootswitch, tgate, "
+                                             "left to right (Magic, make layout)"),
+             "floorplan": lambda: layout(options.floorplan, "Floorplan of the drawn leaves, unwired: timer, MDAC with "
+                                         "its bootswitches over it,\nsub-ADC, amplifier under the MDAC "
+                                         "(layout/floorplan.tcl, make layout)")}
 
     # Every run is read before any file is written, so a missing run never
     # leaves a set of plots from two different runs.

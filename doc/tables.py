@@ -22,7 +22,10 @@ import plots  # noqa: E402
 CONFIGS = ["signoff/tavboost.limits.toml", "signoff/benches/amplifier.toml", "signoff/benches/sub_adc.toml",
            "signoff/benches/timer.toml", "signoff/benches/stage.toml", "signoff/amplifier.limits.toml"]
 CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold"]
-AMPLIFIER_LEAVES = plots.AMPLIFIER_LEAVES
+DRAWN_LEAVES = {"amplifier": ("amp_core", "boost_bias", "cmfb"),
+                "mdac": ("mdac_array", "bootswitch", "tgate"),
+                "sub_adc": ("comparator", "ladder"),
+                "timer": ("delay_cell", "phase_detector")}
 BOLTZMANN = 1.380649e-23
 PHASE_NS = 45.0      # phi2 of the 10 MS/s clock
 PERIOD_NS = 100.0
@@ -80,7 +83,7 @@ def read_values(path):
 def view(spec, bench, where, netlist):
     """Which netlists a figure comes from, in the datasheet's words."""
     if bench == "model":
-        return "model on extracted-amplifier runs"
+        return "model on extracted runs"
     if bench == "rtl":
         return "RTL"
     if bench == "flow":
@@ -92,8 +95,8 @@ def view(spec, bench, where, netlist):
         kind = plots.netlist_kind(folder)
     except plots.PlotError as error:
         raise TableError(str(error)) from None
-    if kind not in ("schematic", "extracted amplifier"):
-        raise TableError(f"{folder}: {kind} only")
+    if kind not in ("schematic", "extracted"):
+        raise TableError(f"{folder}: {kind}")
     return kind
 
 
@@ -272,13 +275,34 @@ def linearity(path):
     return list_table(["Quantity", f"Median of {len(records)} dies", "Worst die"], table), lines[0][2:]
 
 
-def areas(amplifier_report):
+def areas(signoff):
+    """Area of every drawn leaf from the report of the configuration that judges it."""
+    table = []
+    for config, leaves in DRAWN_LEAVES.items():
+        report = signoff / config / "report.json"
+        try:
+            figures = json.loads(needed(report).read_text())["figures"]
+            table += [[leaf, config, f"{figures[f'{leaf}.area_um2']:.0f}"] for leaf in leaves]
+        except (json.JSONDecodeError, KeyError) as error:
+            raise TableError(f"{report}: no area ({error})") from None
+    return list_table(["Cell", "Configuration", "Area (um2)"], table)
+
+
+def floorplan_area(gds):
+    """Width, height and area in um of the top cell of the floorplan GDS."""
+    import klayout.db as db
+    layout = db.Layout()
     try:
-        figures = json.loads(needed(amplifier_report).read_text())["figures"]
-        table = [[leaf, f"{figures[f'{leaf}.area_um2']:.0f}"] for leaf in AMPLIFIER_LEAVES]
-    except (json.JSONDecodeError, KeyError) as error:
-        raise TableError(f"{amplifier_report}: no area ({error})") from None
-    return list_table(["Cell", "Area (um2)"], table)
+        layout.read(str(needed(gds)))
+    except RuntimeError as error:
+        raise TableError(f"{gds}: unreadable ({error})") from None
+    tops = [cell for cell in layout.top_cells() if cell.name == "floorplan"]
+    if len(tops) != 1:
+        raise TableError(f"{gds}: no single top cell floorplan")
+    box = tops[0].dbbox()
+    if box.empty():
+        raise TableError(f"{gds}: empty floorplan")
+    return box.width(), box.height(), box.width() * box.height()
 
 
 def pending(path):
@@ -308,6 +332,7 @@ def main(argv=None):
     parser.add_argument("--datasheet-run", required=True, help="name of the datasheet runs")
     parser.add_argument("--linearity-run", required=True, help="name of the linearity run")
     parser.add_argument("--linearity", type=Path, default=ROOT / "doc" / "linearity.csv")
+    parser.add_argument("--floorplan", type=Path, default=ROOT / "build" / "layout" / "floorplan.gds")
     parser.add_argument("--out", type=Path, default=ROOT / "doc" / "tables")
     options = parser.parse_args(argv)
 
@@ -322,6 +347,9 @@ def main(argv=None):
         power_table, stage_mw = power(spec, corners, fraction)
         linearity_table, linearity_source = linearity(options.linearity)
         run = f"Run: {options.run}."
+        width, height, area = floorplan_area(options.floorplan)
+        plan = (f"The floorplan of the stage (layout/floorplan.tcl, leaves placed unwired) is {width:.0f} um "
+                f"by {height:.0f} um, {area:.0f} um2.")
         tables = {"characteristics": characteristics(spec, amplifier_spec, rows_of(CONFIGS)) + f"\n{run}\n",
                   "speedup": speedup(spec, options.datasheet)
                   + f"\nRuns: tt from {options.run}, the other corners from {options.datasheet_run}.\n",
@@ -330,7 +358,7 @@ def main(argv=None):
                   "power": power_table + f"\nThe whole stage draws {stage_mw:.3g} mW at tt (sine bench). {run}\n",
                   "offsets": offsets(spec) + f"\n{run}\n",
                   "linearity": linearity_table + f"\nRun: {options.linearity_run}. {linearity_source}.\n",
-                  "areas": areas(options.signoff / "amplifier" / "report.json") + f"\n{run}\n",
+                  "areas": areas(options.signoff) + f"\n{plan}\n\n{run}\n",
                   "pending": pending(ROOT / "signoff" / "pending")}
     except (TableError, OSError, KeyError, ValueError, tomllib.TOMLDecodeError) as error:
         print(f"tables.py: {error}", file=sys.stderr)

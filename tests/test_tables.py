@@ -12,7 +12,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "doc"))
 import tables  # noqa: E402
 
-EXTRACTED = "".join(f"* {leaf}, extracted by Magic\n" for leaf in tables.AMPLIFIER_LEAVES)
+EXTRACTED = "".join(f"* {leaf}, extracted by Magic\n.subckt {leaf} a b\n.ends\n" for leaf in ("amp_core", "ladder"))
 
 
 def run(base, bench, where, log="", name="run.log", cells=EXTRACTED):
@@ -54,10 +54,10 @@ def test_values_garbled_fails(tmp_path):
 
 def test_view_of_each_kind(tmp_path):
     run(tmp_path, "step", "tt")
-    run(tmp_path, "offset", "tt_sample_3", cells="* comparator\n")
-    assert tables.view(tmp_path, "step", "tt", "schematic") == "extracted amplifier"
+    run(tmp_path, "offset", "tt_sample_3", cells="* comparator\n.subckt comparator a b\n.ends\n")
+    assert tables.view(tmp_path, "step", "tt", "schematic") == "extracted"
     assert tables.view(tmp_path, "offset", "tt sample 3", "schematic") == "schematic"
-    assert tables.view(tmp_path, "model", "tt", "schematic") == "model on extracted-amplifier runs"
+    assert tables.view(tmp_path, "model", "tt", "schematic") == "model on extracted runs"
     assert tables.view(tmp_path, "loop", "tt", "layout") == "extracted"
 
 
@@ -157,14 +157,51 @@ def test_noise_without_sndr_where_the_model_has_no_offsets(tmp_path):
         tables.noise(tmp_path)
 
 
+def write_reports(base, skip=None):
+    areas = {"amp_core": 3848.7, "boost_bias": 5408.1, "cmfb": 809.6, "mdac_array": 5757.4, "bootswitch": 351.6,
+             "tgate": 46.4, "comparator": 2588.0, "ladder": 1674.7, "delay_cell": 1102.4, "phase_detector": 305.1}
+    for config, leaves in tables.DRAWN_LEAVES.items():
+        (base / config).mkdir(parents=True, exist_ok=True)
+        figures = {f"{leaf}.area_um2": areas[leaf] for leaf in leaves if leaf != skip}
+        (base / config / "report.json").write_text(json.dumps({"figures": figures}))
+
+
 def test_areas_of_the_drawn_leaves(tmp_path):
-    report = tmp_path / "report.json"
-    report.write_text(json.dumps({"figures": {"amp_core.area_um2": 3848.7, "boost_bias.area_um2": 5408.1,
-                                              "cmfb.area_um2": 809.6}}))
-    assert "   * - boost_bias\n     - 5408" in tables.areas(report)
-    report.write_text(json.dumps({"figures": {"amp_core.area_um2": 3848.7}}))
+    write_reports(tmp_path)
+    text = tables.areas(tmp_path)
+    assert "   * - bootswitch\n     - mdac\n     - 352" in text
+    assert "   * - delay_cell\n     - timer\n     - 1102" in text
+
+
+def test_areas_missing_leaf_or_report(tmp_path):
+    write_reports(tmp_path, skip="ladder")
     with pytest.raises(tables.TableError):
-        tables.areas(report)
+        tables.areas(tmp_path)
+    (tmp_path / "timer" / "report.json").unlink()
+    with pytest.raises(tables.TableError):
+        tables.areas(tmp_path)
+
+
+def test_floorplan_area_of_a_known_box(tmp_path):
+    import klayout.db as db
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell("floorplan")
+    top.shapes(layout.layer(68, 20)).insert(db.DBox(-10, -5, 30, 15))
+    layout.write(str(tmp_path / "floorplan.gds"))
+    width, height, area = tables.floorplan_area(tmp_path / "floorplan.gds")
+    assert (width, height, area) == pytest.approx((40, 20, 800))
+
+
+def test_floorplan_area_missing_or_other_top(tmp_path):
+    import klayout.db as db
+    with pytest.raises(tables.TableError):
+        tables.floorplan_area(tmp_path / "absent.gds")
+    layout = db.Layout()
+    layout.create_cell("other").shapes(layout.layer(68, 20)).insert(db.DBox(0, 0, 1, 1))
+    layout.write(str(tmp_path / "other.gds"))
+    with pytest.raises(tables.TableError):
+        tables.floorplan_area(tmp_path / "other.gds")
 
 
 def test_pending_rows_and_a_row_without_reason(tmp_path):
