@@ -59,8 +59,14 @@ vt6b t6_b 0 {vdd}
 * held at its input plus the boost through 1 GH, open for the ac analysis.
 efp  gfp 0 vol='v(outp) + boot_ratio*v(vdd)'
 efn  gfn 0 vol='v(outn) + boot_ratio*v(vdd)'
-lfp  gfp xmdac.xsffp.gate 1G
-lfn  gfn xmdac.xsffn.gate 1G
+lfp1 gfp xmdac.xsffp1.gate 1G
+lfp2 gfp xmdac.xsffp2.gate 1G
+lfp3 gfp xmdac.xsffp3.gate 1G
+lfp4 gfp xmdac.xsffp4.gate 1G
+lfn1 gfn xmdac.xsffn1.gate 1G
+lfn2 gfn xmdac.xsffn2.gate 1G
+lfn3 gfn xmdac.xsffn3.gate 1G
+lfn4 gfn xmdac.xsffn4.gate 1G
 
 * --------------------------------------------------------------------------
 * loop opening

@@ -17,11 +17,19 @@ xarray vdd vss sump sumn outp outn vrefp vrefn phi1 bfp bfn
 + php1 php2 php3 php4 php5 php6 plp1 plp2 plp3 plp4 plp5 plp6
 + phn1 phn2 phn3 phn4 phn5 phn6 pln1 pln2 pln3 pln4 pln5 pln6 mdac_array
 
+* Parallel switches are separate instances, as they are drawn. A multiplier
+* on an instance of an extracted cell scales its wiring capacitors but not
+* its kit devices, which left the flip switch weaker than one switch.
+
 * ------------------------------------------------------------------------
 * side p
 * ------------------------------------------------------------------------
-xsifp  vdd vss vinp bfp phi1d phi1d_b bootswitch m=2       $ input, twice a half
-xsffp  vdd vss outp bfp phi2 phi2_b bootswitch m=4         $ flip, in the feedback path
+xsifp1 vdd vss vinp bfp phi1d phi1d_b bootswitch           $ input, two switches for two halves
+xsifp2 vdd vss vinp bfp phi1d phi1d_b bootswitch
+xsffp1 vdd vss outp bfp phi2 phi2_b bootswitch             $ flip, four switches in the feedback path
+xsffp2 vdd vss outp bfp phi2 phi2_b bootswitch
+xsffp3 vdd vss outp bfp phi2 phi2_b bootswitch
+xsffp4 vdd vss outp bfp phi2 phi2_b bootswitch
 xsi1p  vdd vss vinp bd1p phi1d phi1d_b bootswitch
 xsi2p  vdd vss vinp bd2p phi1d phi1d_b bootswitch
 xsi3p  vdd vss vinp bd3p phi1d phi1d_b bootswitch
@@ -32,8 +40,12 @@ xsi6p  vdd vss vinp bd6p phi1d phi1d_b bootswitch
 * ------------------------------------------------------------------------
 * side n
 * ------------------------------------------------------------------------
-xsifn  vdd vss vinn bfn phi1d phi1d_b bootswitch m=2       $ input, twice a half
-xsffn  vdd vss outn bfn phi2 phi2_b bootswitch m=4         $ flip, in the feedback path
+xsifn1 vdd vss vinn bfn phi1d phi1d_b bootswitch           $ input, two switches for two halves
+xsifn2 vdd vss vinn bfn phi1d phi1d_b bootswitch
+xsffn1 vdd vss outn bfn phi2 phi2_b bootswitch             $ flip, four switches in the feedback path
+xsffn2 vdd vss outn bfn phi2 phi2_b bootswitch
+xsffn3 vdd vss outn bfn phi2 phi2_b bootswitch
+xsffn4 vdd vss outn bfn phi2 phi2_b bootswitch
 xsi1n  vdd vss vinn bd1n phi1d phi1d_b bootswitch
 xsi2n  vdd vss vinn bd2n phi1d phi1d_b bootswitch
 xsi3n  vdd vss vinn bd3n phi1d phi1d_b bootswitch
