@@ -11,8 +11,9 @@ Design review
 Before any design work the plan was worked through concrete cases with only
 the requirements and the plan at hand. Each finding below is a failing case
 found that way, with the fix that the design now carries and the run that
-covers it. S1 and S2 came from a second pass over the plan, and D1 to D8 from a
-review of the stage as built on the schematic at its four corners. No limit was
+covers it. S1 and S2 came from a second pass over the plan, D1 to D8 from a
+review of the stage as built on the schematic at its four corners, and E1 and
+E3 from a review of the plan to draw the rest of the stage. No limit was
 eased for any of them. The table lists the findings in order (severity:
 blocking means a specification row fails as planned, margin means a row
 holds only without its reserve).
@@ -196,6 +197,29 @@ holds only without its reserve).
        stage returns to nominal, not to the second-stage raise. No local
        fix exists, so the tail stays and is noted.
      - notes 5.5
+   * - E1
+     - A CI run took 197 to 213 CPU minutes with only the amplifier drawn,
+       about 105 minutes on a 2-core machine, and the drawn leaves, their
+       configurations and new benches would add about 70 more.
+     - serious
+     - The stage decks start the common-mode loop at its settled charge
+       and convert right after calibration, the model bench runs one core
+       deck instead of three, and the calibration decks take longer steps
+       between edges. The timer and its logic stay in every stage bench.
+       The run is held to 180 CPU minutes.
+     - the fresh-clone CI run timed with /usr/bin/time (notes 10.5)
+   * - E3
+     - A capacitance Cx from a summing node to its own side's output adds
+       feedback that sampled no input, 0.8 V times Cx/Cu at full scale, so
+       0.75 fF is the whole 0.15% FS, and ground-only wire estimates would
+       pass any route.
+     - serious
+     - mdac_array carries the summing nodes and outputs to its amplifier
+       edge with vss between them and every clock line, so the extraction
+       holds their coupling, and the corridor's couplings are estimated at
+       the MDAC level from the floorplan.
+     - step and core_step at every corner on the extracted array; 1 fF
+       added in a copy moved the residue by 0.09% FS per side (notes 11.4)
 
 The smaller corrections of the review are carried in the budgets: the SNDR
 record is 409 cycles in 4096 samples (998.5 kHz), the averaged boost power is

@@ -693,3 +693,189 @@ and its fix, in the order it was met.
    amplifier, runs by hand on the deck of commit 5e9d556). Below about
    10 kHz the servos close a second path, so that part of the loop-gain
    plot belongs to the bench.
+
+10 CPU time of the stage benches
+--------------------------------
+
+10.1 Ten periods of lead-in
+   The stage decks converted in periods 12 and 13 because the CMFB
+   control node holds only charge, so the operating point left the outputs
+   near the supply and the common mode took ten periods to settle (1.4).
+   The stage decks now start with phi1 high, so the stage sits in its reset
+   at the operating point, and a servo through 1 GH sets the CMFB control
+   where the outputs sit at vcm (benches/stage_start.spice). The servo
+   carries no current in the transient. The output common mode is within
+   0.7 mV of its settled level from the first period on, and the decks
+   convert in periods 8 and 9, right after cal_done, which is high by the
+   end of period 7 (step bench at tt, schematic leaves but the amplifier:
+   0.006638 against
+   0.006633% FS, common-mode excursion 114.7 against 114.2 mV, settling
+   times within 0.01 ns). The step record fell from 8564 to 6137 time
+   points. The stair gave 0.00723% FS and the speed-up 17.66% against
+   0.0072% FS and 17.5% before. The startup bench keeps its own supplies
+   and no servo, because it judges the settling from power-up.
+
+10.2 The co-simulation doubles the time points
+   400 ns of the step deck at tt took 3425 time points and 81 s with
+   boost_cal behind d_cosim, 1574 points and 46 s with the trim code held
+   by sources and no XSPICE instance, and 3337 points with only the
+   adc_bridge of the logic's inputs left in the deck, whether its inputs
+   moved or not. At each edge of the delay chain the steps fall to 20 to
+   30 ps with an XSPICE instance present and to 150 ps without. Eight delay
+   cells alone show it too (541 against 659 points with gear integration,
+   505 against 598 with the trapezoidal rule). The logic must run in every
+   stage bench, so the timed decks keep this cost (runs by hand on the deck
+   of commit aaf8f51).
+
+10.3 Three core runs of the model bench in one
+   The model bench ran the stage without its timer three times, ten
+   periods each, for the slew-state rate, the settle-state rate and the
+   step at the target width. benches/core_step.sp now converts +FS with the
+   boost held through phi2, +FS with no boost, then -FS and +FS at the set
+   width, in five periods with the common-mode servo, and prints which
+   period holds each state. The model bench at tt took 136 CPU seconds and
+   gave the same slew rates (236.5 and 236.0 V/us), 0.00068% FS agreement
+   and 5.42% trajectory agreement, against 0.0006% FS and 5.3% before. The
+   mismatch deck converts in periods 1 and 2 instead of 8 and 9, which
+   halves its run (three samples at tt: 102 against 247 CPU seconds, the
+   same residue offsets).
+
+10.4 Maximum step of the calibration decks
+   The calibration decks bounded the step to 0.2 ns, which held every run
+   at 13,000 time points or more. With 1 ns the chain edges still set the
+   steps where the pulse is measured, the width error at tt moved from
+   1.619 to 1.627% and the run took 8001 points and 42 s against 16581
+   points and 50 s.
+
+11 The rest of the stage drawn
+------------------------------
+
+11.1 The MDAC level keeps no devices
+   The capacitor halves, the DAC switches and the top-plate resets moved
+   from spice/mdac.spice into the xschem leaf mdac_array before any of it
+   was drawn. The step bench at tt read 0.006758% FS against 0.006638%
+   FS, a difference of 2 uV at the residue that the reordered matrix
+   explains, and the same common-mode excursion (114.6 mV). The drawn
+   ratio of the residue measurement is now read from the leaf's netlist.
+
+11.2 One-sided coupling of phi1 in the first drawn array
+   The first extracted array gave 0.0566% FS in the stage without its
+   timer against 0.0094% FS for its schematic, nearly all of it an offset
+   common to both conversions. The phi1 bar of the resets ran on metal3
+   0.4 um beside the bfn bar, 1.9 fF on one side only (0.12 fF to bfp),
+   each reset drain faced the nearest DAC gate line across metal4 only,
+   and outp passed 1.5 um from the sumn reset. A vss line now runs between
+   phi1 and the bottom-plate bars, vss walls on metal2 to metal4 stand
+   between each reset and the DAC switch columns, and the phi1 pin moved
+   to the north edge. The array then gave 0.0057% FS (core_step at tt).
+
+11.3 Uneven fringe of the top-plate straps
+   The halves at the ends of a row saw 0.08 fF less strap coupling than
+   the inner ones. Each strap now runs on over the dummy beyond its row,
+   which leaves a spread of 0.03 fF.
+
+11.4 Coupling from the summing nodes to the outputs
+   The extraction gives under 1 aF between each summing node and its own
+   output and 0.03 to 0.04 fF to the other side's output, with vss
+   between the routes. The corridor to the amplifier keeps the array's
+   pitch, so the floorplan leaves only the crossing of each summing wire
+   over the amplifier's output tracks, 0.022 fF each (spice/mdac.spice).
+   1 fF added from sump to outp in a copy of the tree took the stage
+   without its timer from 0.0057 to 0.0987% FS at tt, and 1 fF on each
+   side to 0.188% FS (core_step at tt, array, bootswitch and tgate
+   extracted, comparator and ladder still schematic in that run). One
+   side's coupling moves each conversion by about 0.09% FS per fF, half of
+   0.8 V times Cx/Cu, because each output swings 0.4 V, so the bench sees
+   such a coupling.
+
+11.5 The deep n-well of the bootswitch in LVS
+   Magic extracts no device from a drawn deep n-well, so the kit's ps2dn
+   device of the schematic had no counterpart and LVS failed. It left the
+   schematic. Both well junctions now come from the extraction as linear
+   capacitances: 5.9 fF from the isolated p-well (bot) to vdd and 10.2 fF
+   from the deep n-well to vss, where the kit's pw2dn figures give 20 to
+   25 fF for the p-well junction between 0 and 1.3 V. The switch bench at
+   tt with 16 fF more from bot to vdd met every row (ron_boot 759 ohm,
+   span 72 ohm, stress 0.983), so the missing junction charge does not
+   decide the switch (switch bench at tt, extracted bootswitch, a deck
+   copy by hand).
+
+11.6 Bootswitch layout against its own rows
+   The p-well inside the generator cell of Mprot cut the n-well ring of
+   the deep n-well (nwell.5a), so the well's top edge was raised. The first
+   drawing missed ron_boot_span (119 ohm against 110) because gate and top
+   carried 8.5 fF to fixed nets, so the gate-source voltage fell 0.13 V per
+   volt of input. The gate and top devices were grouped over the isolated
+   well and the clocks kept on the other side, which left 6.0 fF and
+   80 ohm. boot_stress then read 1.008 at turn-on, because ng coupled to
+   clk and gate through parallel climbs and fell late; with ng routed clear
+   of both it reads 0.991 (switch bench at tt, extracted).
+
+11.7 The delay cell's trim from one unit
+   Every trim capacitor is the 1.3 um MIM unit, in groups of 1 to 16, each
+   with its own switch. The node x carries 14.6 fF to fixed nets against
+   the 2 fF estimate, and each unit adds about 0.6 fF of top-plate fringe
+   to its own bottom plate, so the steps are not exactly binary: the least
+   significant one is about 10% smaller, and the step from code 15 to 16
+   is about 1.9 of it. The calibrated widths still met the row at every
+   corner (calib at tt, ss_hot, ss_cold and ff_cold with the drawn timer:
+   1.96, 1.31, 0.84 and 1.36%), and calib_range still flagged its starved
+   chain at tt, ss_hot and ff_cold.
+
+11.8 Comparator latch nets shorted in LVS
+   The first comparator script held the tracks above and below a device
+   band in one lookup, so a net with a strip and a gate in one band
+   dropped its strip onto the gate track across the device, and ss, rr,
+   qi and qbi became one net. Separate lookups for the two sides fixed it.
+
+11.9 Ladder length from the wrong model set
+   The ladder moved from W = 4 um, which the kit cannot draw, to 5.73 um.
+   The stock ngspice library has a model of its own for the 5.73 um
+   resistor (578 against 584 ohm), which gave L = 9.1 um; the sign-off
+   model set maps it onto the generic res_high_po. L = 9.13 um gives 589.9
+   ohm at tt against 590.2 ohm before, and the ladder draws 85.1 uA.
+
+11.10 Comparator wiring
+   With the latch columns spanning the whole cell, each latch node carried
+   13 to 16 fF of wiring against about 10 fF of devices, and the decision
+   time at tt rose from 0.48 to 1.12 ns. The input capacitors moved above
+   the preamplifier and the latch nets reuse the columns of preamplifier
+   nets that end above them, which gave 0.92 ns. The topp column first
+   ran beside om, whose 2.7 fF coupling the preamplifier gain multiplies;
+   a vdd column now separates them (1.2 fF). Unequal wiring of the two
+   halves gave a systematic offset of about 2 mV, removed by equal-length
+   om, op, topp and topn tracks, alternated ends and track orders and
+   mirrored latch gate tracks (offset bench at tt, extracted comparator).
+
+11.11 Multiplier on an extracted cell
+   With every leaf extracted, the model bench at ss_hot read slew rates of
+   113 and 99 V/us instead of 212 and 207 V/us, and its trajectory missed
+   by 22.6%. The residue began to move 3 ns late: the flip switches, one
+   instance with m = 4, boosted their gate only 0.96 V above their input
+   where the schematic gave 1.47 V. A multiplier on an instance of an
+   extracted cell scales its wiring capacitors but not its kit devices: one
+   extracted bootswitch alone gave 744 ohm and 1.34 V of boost at 1.2 V, the
+   same with m = 4 gave 1221 ohm and 1.02 V (a deck by hand at tt). The
+   flip and feedback-input switches are now separate instances, as the
+   floorplan draws them, and no drawn cell is instantiated with a
+   multiplier.
+
+11.12 Decision time of the drawn comparator when slow and cold
+   With every sub-ADC leaf extracted the offset bench gave a decision time
+   of 1.72 ns at ss_cold against the 1.5 ns row (1.28 ns at ss_hot, 0.92
+   ns at tt). Three causes added up. The regular-threshold latch pull-ups
+   Mus and Mur, whose threshold is near 1 V when slow and cold, saw only
+   1.0 to 1.2 V during regeneration and carried 8 to 23 uA. Every output
+   fall waited for an SR-latch node to rise through a pull-up of W = 1 um
+   (3.3). The SR latch loaded the latch nodes further. The pull-ups are now
+   low-threshold devices, and the SR latch gave way to an output stage in
+   which each output edge follows the latch by at most one inverter: q is
+   pulled up through the inverted ss and down by rr, q_b the mirror, and
+   weak cross-coupled keepers hold the decision through phi2. The latch
+   was redrawn in four bands with ss and rr away from the phi1 track,
+   which had kicked both 0.13 V below ground. One recorded attempt (offset
+   bench, extracted sub-ADC) gave 0.655, 0.934, 1.206 and 0.462 ns at tt,
+   ss_hot, ss_cold and ff_cold, and 16.75 mV as the largest offset over 20
+   samples at tt. A held output now dips by 0.10 to 0.23 V when the losing
+   latch node rises at the next decision, far from its logic threshold
+   (a single-comparator deck by hand, 10 mV input).

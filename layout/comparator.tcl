@@ -2,11 +2,11 @@
 # comparator.tcl           sub-ADC comparator drawn in Magic
 # =============================================================================
 # Bands of transistors run from the preamplifier tail down to the latch
-# clears, each band symmetric about x = 0 with the topp half at x < 0. The
-# preamplifier and the latch each have their pmos above their nmos. Source
-# and drain stripes drop to metal2 tracks below their band, gates rise to
-# tracks above it, and metal3 columns join a net's tracks. The input
-# capacitors lie above the first band.
+# pull-downs, each band symmetric about x = 0 with the topp half at x < 0.
+# The preamplifier has its pmos above its nmos, and the latch alternates
+# pmos and nmos bands. Source and drain stripes drop to metal2 tracks below
+# their band, gates rise to tracks above it, and metal3 columns join a net's
+# tracks. The input capacitors lie above the first band.
 
 # Magic exits 0 on a script error, so an old GDS must not survive a failed run.
 file delete -force comparator.gds
@@ -257,60 +257,112 @@ band vss {vss pbias {topp topn} vrst} {phi2 vbn} [list \
 # -----------------------------------------------------------------------------
 # Latch
 # -----------------------------------------------------------------------------
+# The latch nodes xs, xr, ss and rr set the decision time, so their columns
+# stay short: the latch pair, its node clears, the pull-ups and the
+# pull-downs stand in four low bands, and the output stage and keepers take
+# the outer ends of the last two.
 
-# Latch pair on the latch switch
-band vdd {vdd lt {xs xr}} {{om op} phi1} [list \
-    [list $plvt 12 0.35 {xs lt} {om}] \
+# Latch pair on the latch switch, each input two fingers about its drain
+band vdd {vdd lt {xs xr}} {{om phi1 op}} [list \
+    [list $plvt 6 0.35 {lt xs lt} {om om}] \
     [list $pfet 12 0.15 {lt vdd} {phi1}] \
-    [list $plvt 12 0.35 {lt xr} {op}] \
-]
-
-# Set-reset pull-ups, holding inverters and output drivers
-band vdd {vdd {xs xr} {ss rr} {qbi qi} {q q_b}} {rr ss qi qbi} [list \
-    [list $pfet 4 0.15 {vdd q} {qbi}] \
-    [list $pfet 1 0.15 {vdd qbi} {qi}] \
-    [list $pfet 2 0.15 {ss xs} {rr}] \
-    [list $pfet 2 0.15 {xr rr} {ss}] \
-    [list $pfet 1 0.15 {qi vdd} {qbi}] \
-    [list $pfet 4 0.15 {q_b vdd} {qi}] \
+    [list $plvt 6 0.35 {lt xr lt} {op op}] \
 ]
 well
 
-# Set-reset pull-downs, holding inverters and output drivers. The gate
-# tracks run in the mirror order of the pull-ups, so that each latch node
-# has the same neighbours over both bands.
-band vss {vss {ss rr} {qbi qi} {q q_b}} {ss rr qbi qi} [list \
-    [list $nfet 2 0.15 {vss q} {qbi}] \
-    [list $nfet 0.5 0.15 {vss qbi} {qi}] \
-    [list $nfet 2 0.15 {vss qbi} {ss}] \
-    [list $nfet 1 0.15 {vss ss} {rr}] \
-    [list $nfet 1 0.15 {rr vss} {ss}] \
-    [list $nfet 2 0.15 {qi vss} {rr}] \
-    [list $nfet 0.5 0.15 {qi vss} {qbi}] \
-    [list $nfet 2 0.15 {q_b vss} {qi}] \
+# Clears of the latch pair drains
+band vss {{xs xr} vss} {phi1} [list \
+    [list $nfet 0.5 0.15 {xs vss} {phi1}] \
+    [list $nfet 0.5 0.15 {vss xr} {phi1}] \
 ]
 
-# Latch clears
-band vss {vss {ss rr} {xs xr}} {phi1} [list \
-    [list $nfet 0.5 0.15 {vss xs} {phi1}] \
-    [list $nfet 0.5 0.15 {vss ss} {phi1}] \
-    [list $nfet 0.5 0.15 {rr vss} {phi1}] \
-    [list $nfet 0.5 0.15 {xr vss} {phi1}] \
+# Keepers, output pull-ups, inverters and cross-coupled pull-ups
+band vdd {vdd {q sb ss rr rb q_b} {xs xr}} {ss rr {sb rb} {q_b q}} [list \
+    [list $pfet 0.42 0.15 {vdd q} {q_b}] \
+    [list $pfet 2 0.15 {q vdd} {sb}] \
+    [list $pfet 2 0.15 {vdd q} {sb}] \
+    [list $pfet 1 0.15 {vdd sb} {ss}] \
+    [list $plvt 2 0.35 {xs ss} {rr}] \
+    [list $plvt 2 0.35 {rr xr} {ss}] \
+    [list $pfet 1 0.15 {rb vdd} {rr}] \
+    [list $pfet 2 0.15 {q_b vdd} {rb}] \
+    [list $pfet 2 0.15 {vdd q_b} {rb}] \
+    [list $pfet 0.42 0.15 {q_b vdd} {q}] \
 ]
+well
+
+# Keepers, output pull-downs, inverters, clears and cross-coupled
+# pull-downs. The gate tracks run in the mirror order of the pull-ups, so
+# that each latch node has the same neighbours over both bands. An empty
+# track keeps phi1 off ss and rr, because its falling edge kicks both nodes
+# below ground.
+band vss {{sb ss rr rb} vss q_b q} {rr ss {} {q phi1 q_b}} [list \
+    [list $nfet 0.42 0.15 {vss q_b} {q}] \
+    [list $nfet 2 0.15 {q_b vss} {ss}] \
+    [list $nfet 2 0.15 {vss sb} {ss}] \
+    [list $nfet 0.5 0.15 {vss ss} {phi1}] \
+    [list $nfet 1 0.15 {ss vss} {rr}] \
+    [list $nfet 1 0.15 {vss rr} {ss}] \
+    [list $nfet 0.5 0.15 {rr vss} {phi1}] \
+    [list $nfet 2 0.15 {rb vss} {rr}] \
+    [list $nfet 2 0.15 {vss q} {rr}] \
+    [list $nfet 0.42 0.15 {q vss} {q_b}] \
+]
+
+# The outputs cross once, on their own tracks below the pull-downs.
+foreach {net ends} {q {-6 7} q_b {-7 6}} {
+    foreach x $ends {lappend points [list $net [dict get $lower $net] $x $band_count]}
+}
 
 # -----------------------------------------------------------------------------
 # Tracks and columns
 # -----------------------------------------------------------------------------
 # Every net with a column gets its metal3 column on each listed x, joined by
-# via2 to each of its tracks. topp and topn climb on metal4 from their
-# highest track onto the top plates.
+# via2 to each of its tracks. An entry {x first last} serves only the bands
+# first to last, counted from the tail mirror as band 1. topp and topn climb
+# on metal4 from their highest track onto the top plates.
 
-# The latch nets reuse the x of preamplifier columns that end above them,
-# which keeps their tracks short. vdd keeps the top plates off the
-# preamplifier outputs, and vss keeps the set-reset nodes off the outputs.
+# The latch nets reuse the x of preamplifier columns that end above them.
+# vdd keeps the top plates off the preamplifier outputs. It leaves x = -2
+# and 2 at the latch pair (band 6) and serves the pull-ups from x = -8 and
+# 8, so that no supply column runs beside xs or ss, and ss and rr keep
+# 1.8 um from phi1. q and q_b have a column on each side: a track of theirs joins
+# the columns within its own reach, or else the nearest one.
 set columns {
-    tail 0 topp -1 topn 1 vdd {-2 2} om -3 op 3 pbias {-4 4} vss {-5 5}
-    ss -1 rr 1 xs -3 xr 3 qbi -4 qi 4 q -6 q_b 6 phi1 7
+    tail 0 topp -1 topn 1 vdd {{-2 1 6} {2 1 6} {-8 6 9} {8 6 9}}
+    om -3 op 3 pbias {-4 4} vss {-5 5}
+    phi1 0 ss -1.8 rr 1.8 xs -3 xr 3 sb -4 rb 4 q {-6 7} q_b {-7 6}
+}
+set split {q q_b}
+
+proc column_list {net band} {
+    global columns
+    set result {}
+    if {![dict exists $columns $net]} {return $result}
+    foreach item [dict get $columns $net] {
+        lassign [concat $item 1 1000] x first last
+        if {$band >= $first && $band <= $last} {lappend result $x}
+    }
+    return $result
+}
+
+proc track_columns {net band xs} {
+    global split
+    set own [column_list $net $band]
+    if {$net ni $split} {return $own}
+    set low [tcl::mathfunc::min {*}$xs]
+    set high [tcl::mathfunc::max {*}$xs]
+    set inside {}
+    foreach x $own {
+        if {$x >= $low && $x <= $high} {lappend inside $x}
+    }
+    if {[llength $inside]} {return $inside}
+    set middle [expr {($low + $high) / 2.0}]
+    set best [lindex $own 0]
+    foreach x $own {
+        if {abs($x - $middle) < abs($best - $middle)} {set best $x}
+    }
+    return [list $best]
 }
 
 set tracks [dict create]
@@ -328,7 +380,7 @@ set reach_out [dict create]
 dict for {key xs} $tracks {
     lassign $key net y
     if {![dict exists $partner $net]} continue
-    set own [expr {[dict exists $columns $net] ? [dict get $columns $net] : {}}]
+    set own [column_list $net [dict get $owner $key]]
     set pair [list [dict get $owner $key] [lsort [list $net [dict get $partner $net]]]]
     set far [expr {[dict exists $reach_out $pair] ? [dict get $reach_out $pair] : 0}]
     foreach x [concat $xs $own] {set far [expr {max($far, abs($x))}]}
@@ -347,7 +399,7 @@ set spans [dict create]
 set extents [dict create]
 dict for {key xs} $tracks {
     lassign $key net y
-    set own [expr {[dict exists $columns $net] ? [dict get $columns $net] : {}}]
+    set own [track_columns $net [dict get $owner $key] $xs]
     set all [concat $xs $own]
     set x1 [expr {[tcl::mathfunc::min {*}$all] - 0.2}]
     set x2 [expr {[tcl::mathfunc::max {*}$all] + 0.2}]
@@ -355,7 +407,7 @@ dict for {key xs} $tracks {
     dict lappend extents $y [list $x1 $x2 $net]
     foreach x $own {
         via via2 $x $y
-        dict lappend spans $net $y
+        dict lappend spans [list $net $x] $y
     }
 }
 
@@ -372,24 +424,22 @@ dict for {y items} $extents {
     }
 }
 
-dict for {net ys} $spans {
+dict for {key ys} $spans {
+    set x [lindex $key 1]
     set low [tcl::mathfunc::min {*}$ys]
     set high [tcl::mathfunc::max {*}$ys]
-    foreach x [dict get $columns $net] {
-        rect m3 [expr {$x - 0.2}] [expr {$low - 0.2}] [expr {$x + 0.2}] [expr {$high + 0.2}]
-    }
+    rect m3 [expr {$x - 0.2}] [expr {$low - 0.2}] [expr {$x + 0.2}] [expr {$high + 0.2}]
 }
 
-# Columns sharing an x must not meet.
+# Columns sharing an x must not meet, nor lie closer than the metal3 rules.
 dict for {one ys} $spans {
     dict for {two zs} $spans {
-        if {$one eq $two} continue
-        foreach x [dict get $columns $one] {
-            if {$x ni [dict get $columns $two]} continue
-            if {[tcl::mathfunc::min {*}$ys] < [tcl::mathfunc::max {*}$zs] + 0.8 &&
-                [tcl::mathfunc::min {*}$zs] < [tcl::mathfunc::max {*}$ys] + 0.8} {
-                error "columns of $one and $two meet at x = $x"
-            }
+        lassign $one n1 x1
+        lassign $two n2 x2
+        if {$n1 eq $n2 || abs($x1 - $x2) >= 0.8} continue
+        if {[tcl::mathfunc::min {*}$ys] < [tcl::mathfunc::max {*}$zs] + 0.8 &&
+            [tcl::mathfunc::min {*}$zs] < [tcl::mathfunc::max {*}$ys] + 0.8} {
+            error "columns of $n1 and $n2 meet at x = $x1"
         }
     }
 }
@@ -397,7 +447,7 @@ dict for {one ys} $spans {
 foreach net {topp topn} side {-1 1} {
     set x [dict get $columns $net]
     set drop [expr {$side * 2.5}]
-    set high [tcl::mathfunc::max {*}[dict get $spans $net]]
+    set high [tcl::mathfunc::max {*}[dict get $spans [list $net $x]]]
     via via3 $x $high
     rect m4 [expr {$x - $side * 0.2}] [expr {$high - 0.2}] [expr {$drop + $side * 0.2}] [expr {$high + 0.2}]
     rect m4 [expr {$drop - 0.2}] [expr {$high - 0.2}] [expr {$drop + 0.2}] $plate_centre

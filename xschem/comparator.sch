@@ -88,23 +88,24 @@ C {lab_pin.sym} 300 520 0 0 {name=l50 lab=phi1}
 C {lab_pin.sym} 340 550 0 0 {name=l51 lab=lt}
 C {lab_pin.sym} 340 520 0 0 {name=l52 lab=vdd}
 T {the latch fires as phi1 falls} 360 565 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 640 520 0 0 {name=Mls L=0.35 W=12 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 640 520 0 0 {name=Mls L=0.35 W=12 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 660 490 0 0 {name=l53 lab=lt}
 C {lab_pin.sym} 620 520 0 0 {name=l54 lab=om}
 C {lab_pin.sym} 660 550 0 0 {name=l55 lab=xs}
 C {lab_pin.sym} 660 520 0 0 {name=l56 lab=vdd}
-T {low-threshold inputs: the preamplifier output sits near 0.85 V} 680 565 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 960 520 0 0 {name=Mlr L=0.35 W=12 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {low-threshold inputs: the preamplifier output sits near 0.85 V. Two fingers about the drain halve the junction on xs} 680 565 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 960 520 0 0 {name=Mlr L=0.35 W=12 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 980 490 0 0 {name=l57 lab=lt}
 C {lab_pin.sym} 940 520 0 0 {name=l58 lab=op}
 C {lab_pin.sym} 980 550 0 0 {name=l59 lab=xr}
 C {lab_pin.sym} 980 520 0 0 {name=l60 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1280 520 0 0 {name=Mus L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1280 520 0 0 {name=Mus L=0.35 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1300 490 0 0 {name=l61 lab=xs}
 C {lab_pin.sym} 1260 520 0 0 {name=l62 lab=rr}
 C {lab_pin.sym} 1300 550 0 0 {name=l63 lab=ss}
 C {lab_pin.sym} 1300 520 0 0 {name=l64 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 520 0 0 {name=Mur L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {low-threshold: a regular pfet sees only 1.0 to 1.2 V here and is near its threshold at ss_cold} 1320 565 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 520 0 0 {name=Mur L=0.35 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1620 490 0 0 {name=l65 lab=xr}
 C {lab_pin.sym} 1580 520 0 0 {name=l66 lab=ss}
 C {lab_pin.sym} 1620 550 0 0 {name=l67 lab=rr}
@@ -140,56 +141,66 @@ C {lab_pin.sym} 1620 750 0 0 {name=l89 lab=xr}
 C {lab_pin.sym} 1580 780 0 0 {name=l90 lab=phi1}
 C {lab_pin.sym} 1620 810 0 0 {name=l91 lab=vss}
 C {lab_pin.sym} 1620 780 0 0 {name=l92 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1040 0 0 {name=Mset L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 1010 0 0 {name=l93 lab=qbi}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1040 0 0 {name=Misp L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 1010 0 0 {name=l93 lab=vdd}
 C {lab_pin.sym} -20 1040 0 0 {name=l94 lab=ss}
-C {lab_pin.sym} 20 1070 0 0 {name=l95 lab=vss}
-C {lab_pin.sym} 20 1040 0 0 {name=l96 lab=vss}
-T {set and reset overpower the holding inverters about 4 to 1} 40 1085 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 320 1040 0 0 {name=Mrst L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 340 1010 0 0 {name=l97 lab=qi}
-C {lab_pin.sym} 300 1040 0 0 {name=l98 lab=rr}
+C {lab_pin.sym} 20 1070 0 0 {name=l95 lab=sb}
+C {lab_pin.sym} 20 1040 0 0 {name=l96 lab=vdd}
+T {a 2:1 nfet sets the inverter threshold low, so sb falls early on the slow rise of ss} 40 1085 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 320 1040 0 0 {name=Misn L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 340 1010 0 0 {name=l97 lab=sb}
+C {lab_pin.sym} 300 1040 0 0 {name=l98 lab=ss}
 C {lab_pin.sym} 340 1070 0 0 {name=l99 lab=vss}
 C {lab_pin.sym} 340 1040 0 0 {name=l100 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 640 1040 0 0 {name=Mhqp L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 640 1040 0 0 {name=Mirp L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 660 1010 0 0 {name=l101 lab=vdd}
-C {lab_pin.sym} 620 1040 0 0 {name=l102 lab=qbi}
-C {lab_pin.sym} 660 1070 0 0 {name=l103 lab=qi}
+C {lab_pin.sym} 620 1040 0 0 {name=l102 lab=rr}
+C {lab_pin.sym} 660 1070 0 0 {name=l103 lab=rb}
 C {lab_pin.sym} 660 1040 0 0 {name=l104 lab=vdd}
-T {holds the decision through phi2} 680 1085 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 960 1040 0 0 {name=Mhqn L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 980 1010 0 0 {name=l105 lab=qi}
-C {lab_pin.sym} 940 1040 0 0 {name=l106 lab=qbi}
+C {sky130_fd_pr/nfet_01v8.sym} 960 1040 0 0 {name=Mirn L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 980 1010 0 0 {name=l105 lab=rb}
+C {lab_pin.sym} 940 1040 0 0 {name=l106 lab=rr}
 C {lab_pin.sym} 980 1070 0 0 {name=l107 lab=vss}
 C {lab_pin.sym} 980 1040 0 0 {name=l108 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1280 1040 0 0 {name=Mhbp L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1280 1040 0 0 {name=Mqp L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1300 1010 0 0 {name=l109 lab=vdd}
-C {lab_pin.sym} 1260 1040 0 0 {name=l110 lab=qi}
-C {lab_pin.sym} 1300 1070 0 0 {name=l111 lab=qbi}
+C {lab_pin.sym} 1260 1040 0 0 {name=l110 lab=sb}
+C {lab_pin.sym} 1300 1070 0 0 {name=l111 lab=q}
 C {lab_pin.sym} 1300 1040 0 0 {name=l112 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 1040 0 0 {name=Mhbn L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1620 1010 0 0 {name=l113 lab=qbi}
-C {lab_pin.sym} 1580 1040 0 0 {name=l114 lab=qi}
+T {q rises one inverter after ss and falls with rr directly, so both edges drive 20 fF of decoder gates alike} 1320 1085 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 1040 0 0 {name=Mqn L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1620 1010 0 0 {name=l113 lab=q}
+C {lab_pin.sym} 1580 1040 0 0 {name=l114 lab=rr}
 C {lab_pin.sym} 1620 1070 0 0 {name=l115 lab=vss}
 C {lab_pin.sym} 1620 1040 0 0 {name=l116 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1300 0 0 {name=Mon L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 1270 0 0 {name=l117 lab=q}
-C {lab_pin.sym} -20 1300 0 0 {name=l118 lab=qbi}
-C {lab_pin.sym} 20 1330 0 0 {name=l119 lab=vss}
-C {lab_pin.sym} 20 1300 0 0 {name=l120 lab=vss}
-T {drives 20 fF of decoder gates and the wire} 40 1345 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 320 1300 0 0 {name=Mop L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 340 1270 0 0 {name=l121 lab=vdd}
-C {lab_pin.sym} 300 1300 0 0 {name=l122 lab=qbi}
-C {lab_pin.sym} 340 1330 0 0 {name=l123 lab=q}
-C {lab_pin.sym} 340 1300 0 0 {name=l124 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 640 1300 0 0 {name=Mobn L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 660 1270 0 0 {name=l125 lab=q_b}
-C {lab_pin.sym} 620 1300 0 0 {name=l126 lab=qi}
-C {lab_pin.sym} 660 1330 0 0 {name=l127 lab=vss}
-C {lab_pin.sym} 660 1300 0 0 {name=l128 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 960 1300 0 0 {name=Mobp L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 980 1270 0 0 {name=l129 lab=vdd}
-C {lab_pin.sym} 940 1300 0 0 {name=l130 lab=qi}
-C {lab_pin.sym} 980 1330 0 0 {name=l131 lab=q_b}
-C {lab_pin.sym} 980 1300 0 0 {name=l132 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1300 0 0 {name=Mqbp L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 1270 0 0 {name=l117 lab=vdd}
+C {lab_pin.sym} -20 1300 0 0 {name=l118 lab=rb}
+C {lab_pin.sym} 20 1330 0 0 {name=l119 lab=q_b}
+C {lab_pin.sym} 20 1300 0 0 {name=l120 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 320 1300 0 0 {name=Mqbn L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 340 1270 0 0 {name=l121 lab=q_b}
+C {lab_pin.sym} 300 1300 0 0 {name=l122 lab=ss}
+C {lab_pin.sym} 340 1330 0 0 {name=l123 lab=vss}
+C {lab_pin.sym} 340 1300 0 0 {name=l124 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 640 1300 0 0 {name=Mkqp L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 660 1270 0 0 {name=l125 lab=vdd}
+C {lab_pin.sym} 620 1300 0 0 {name=l126 lab=q_b}
+C {lab_pin.sym} 660 1330 0 0 {name=l127 lab=q}
+C {lab_pin.sym} 660 1300 0 0 {name=l128 lab=vdd}
+T {keepers hold the decision through phi2 and the next phi1; the drivers overpower them more than 3 to 1} 680 1345 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 960 1300 0 0 {name=Mkqn L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 980 1270 0 0 {name=l129 lab=q}
+C {lab_pin.sym} 940 1300 0 0 {name=l130 lab=q_b}
+C {lab_pin.sym} 980 1330 0 0 {name=l131 lab=vss}
+C {lab_pin.sym} 980 1300 0 0 {name=l132 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1280 1300 0 0 {name=Mkbp L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1300 1270 0 0 {name=l133 lab=vdd}
+C {lab_pin.sym} 1260 1300 0 0 {name=l134 lab=q}
+C {lab_pin.sym} 1300 1330 0 0 {name=l135 lab=q_b}
+C {lab_pin.sym} 1300 1300 0 0 {name=l136 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 1300 0 0 {name=Mkbn L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1620 1270 0 0 {name=l137 lab=q_b}
+C {lab_pin.sym} 1580 1300 0 0 {name=l138 lab=q}
+C {lab_pin.sym} 1620 1330 0 0 {name=l139 lab=vss}
+C {lab_pin.sym} 1620 1300 0 0 {name=l140 lab=vss}
