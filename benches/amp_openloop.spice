@@ -13,11 +13,13 @@ en   dcn 0 vol='0.5 + 0.5*(v(outp,outn) - v(vod))'
 lp   dcp inp 1G
 ln   dcn inn 1G
 
-* test signal through 1 F
-vacp acp 0 dc 0 ac 0.5
-vacn acn 0 dc 0 ac 0.5 180
-cacp acp inp 1
-cacn acn inn 1
+* test signal through 1 uF; in a transient, a 0.4 V differential step at
+* 2 ns, which steers the input pair fully. With 1 F the transient stalled at
+* its first steps when slow or fast and cold.
+vacp acp 0 dc 0 ac 0.5     pwl(0 0 2n 0 2.02n  0.2)
+vacn acn 0 dc 0 ac 0.5 180 pwl(0 0 2n 0 2.02n -0.2)
+cacp acp inp 1u
+cacn acn inn 1u
 
 * The CMFB control node holds charge only, so its operating point comes
 * from this servo. It gives the control voltage that the refresh settles

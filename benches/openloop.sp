@@ -49,6 +49,25 @@ op
 let supply_settle_ua = -@vdd[i]*1e6
 print supply_settle_ua
 
+* output slew for the model: the input steps up, then down, with boost low
+* (settle state, slew_0_*.dat) and high (slew state, slew_1_*.dat)
+alter vod dc = 0
+set wr_singlescale
+set wr_vecnames
+foreach boost 0 1
+  let level = $boost * @vdd[dc]
+  alter @vbst[dc] = $&level
+  foreach sign 1 -1
+    let stepp = $sign * 0.2
+    let stepn = -stepp
+    alter @vacp[pwl] = [ 0 0 2n 0 2.02n $&stepp ]
+    alter @vacn[pwl] = [ 0 0 2n 0 2.02n $&stepn ]
+    tran 0.02n 10n
+    let vo = v(outp) - v(outn)
+    wrdata slew_{$boost}_{$sign}.dat vo
+  end
+end
+
 * each gain by state and output level; amp_figures.py takes the least
 let gain_settle_bal_db  = db((ac1.v(outp) - ac1.v(outn))/(ac1.v(inp) - ac1.v(inn)))
 let gain_settle_pos_db  = db((ac2.v(outp) - ac2.v(outn))/(ac2.v(inp) - ac2.v(inn)))

@@ -45,11 +45,10 @@ phi2 after reset and then tracks it. The stage is shown below.
 Every figure below names the run that made it and whether it comes from the
 model, the schematic or an extracted layout, and the run is named under each
 table and beside each plot. The sign-off figures come from the fresh-clone CI
-run of commit 5e9d556, which ended SIGNOFF PASS on both configurations. In it
-the three amplifier leaves (amp_core, boost_bias, cmfb) were simulated from
-their Magic extraction, capacitance only, and the MDAC switches, sub-ADC, timer
-and clock cells from their schematics with estimated wire loads, because they
-are not drawn. Such figures read "extracted amplifier".
+run of commit CIRUN, which ended SIGNOFF PASS on all five configurations. In
+it every leaf and the kit's standard cells were simulated from their Magic
+extraction, capacitance only, and the nets between leaves carried wire loads
+estimated from the floorplan. Such figures read "extracted".
 
 2 Pins
 ------
@@ -150,8 +149,8 @@ applies. Sources reach the stage through the impedances given.
 The table below gives every row of the specification and the project's own
 rows. Min and Max are taken over the four corners, or over the mismatch
 samples at tt, and Typ is the tt corner or the median of the samples. Model
-rows take their parameters from block runs with the extracted amplifier at
-the same corner.
+rows take their parameters from block runs on the extracted leaves at the
+same corner.
 
 .. include:: tables/characteristics.rst
 
@@ -201,7 +200,7 @@ from the same condition, and it is 0 in reset and during the search. A pulse
 flagged this way is off its target by more than the trim can correct.
 
 The calibration trace at tt is shown below (calib bench, the fresh-clone CI run
-of commit 5e9d556, schematic timer).
+of commit CIRUN, extracted).
 
 .. image:: calibration.png
    :alt: Boost width per period after reset release, calib bench at tt
@@ -212,7 +211,7 @@ of commit 5e9d556, schematic timer).
 The boost shortens the settling of the full-scale step. The table gives the
 time to 0.15% FS with the boost on and with hsm low (equal nominal bias) at
 every corner. The tt figure comes from the sign-off run and the other corners
-from make datasheet-runs, both on the extracted amplifier.
+from make datasheet-runs, both extracted.
 
 .. include:: tables/speedup.rst
 
@@ -223,22 +222,21 @@ to nominal, and the residue comes back to the band edge for about 2 ns
 
 The settling of the full-scale step with and without the boost at tt and ss_hot
 is shown below (speedup bench, tt from the fresh-clone CI run of commit
-5e9d556, ss_hot from make datasheet-runs of commit ee93792, extracted
-amplifier).
+CIRUN, ss_hot from make datasheet-runs of commit CIRUN, extracted).
 
 .. image:: settling.png
    :alt: Residue error against time with and without boost, tt and ss_hot
 
 The speed-up changes with the boost width as shown below (make sweep at tt,
-recorded in doc/boost_sweep.csv at commit dfe5467, extracted amplifier). The
+recorded in doc/boost_sweep.csv at commit dfe5467, amplifier extracted and the
+other leaves schematic, before they were drawn). The
 calibrated width is a quarter of the amplify phase.
 
 .. image:: boost_sweep.png
    :alt: Settling time against boost width at tt
 
 The loop gain of the amplifier in its MDAC network at tt in both boost states
-is shown below (loop bench, the fresh-clone CI run of commit 5e9d556, extracted
-amplifier).
+is shown below (loop bench, the fresh-clone CI run of commit CIRUN, extracted).
 
 .. image:: loop_gain.png
    :alt: Loop gain magnitude and phase, slew and settle states, tt
@@ -251,7 +249,7 @@ bench. The crossover and the margins lie far above it.
 -------
 
 The noise figures are .noise estimates of the amplifier in its closed amplify
-network (noise bench, 1 kHz to 10 GHz, extracted amplifier), because ngspice
+network (noise bench, 1 kHz to 10 GHz, extracted), because ngspice
 has no periodic noise analysis. The amplifier noise is referred to the stage
 input by the drawn gain of 4. kT/C is 2kT/Cs of the sampling capacitance at
 the corner, and the sampled total adds the settle state's amplifier noise,
@@ -269,9 +267,9 @@ The SNDR row at ss_hot holds with this noise.
 ------------------------
 
 The comparator trip offsets come from the offset bench (20 mismatch samples
-at tt, six comparators each, schematic) and the residue offsets from the
-mismatch bench (10 samples at tt, extracted amplifier), both in the
-fresh-clone CI run of commit 5e9d556. The residue offset is
+at tt, six comparators each) and the residue offsets from the mismatch bench
+(10 samples at tt), both extracted in the fresh-clone CI run of commit CIRUN.
+The residue offset is
 the amplifier offset divided by the feedback factor. It is common to every
 code, so the redundancy carries it as a converter offset as long as it stays
 within 240 mV.
@@ -294,7 +292,7 @@ amplifier noise, so the figures are static.
 
 The table gives the power of each block at every corner. The amplifier runs in
 the settle state except during the boost pulse, 11.25% of the period, so its
-average is weighted that way (openloop operating points, extracted amplifier).
+average is weighted that way (openloop operating points, extracted).
 The sub-ADC figure includes the ladder current from its references (offset
 bench), and the timer figure is its supply current after lock (calib bench).
 The remainder of the stage's figure is the clock and switch drivers and the
@@ -305,19 +303,63 @@ reference currents of the DAC.
 10 Layout
 ---------
 
-The amplifier leaves are drawn by Magic Tcl scripts in layout/ from the kit's
+Every analog leaf is drawn by a Magic Tcl script in layout/ from the kit's
 device generators, wired by explicit paths. Each passes KLayout's and Magic's
-DRC with no violation and matches its schematic in netgen
-(signoff/amplifier.toml). The input pair is a common-centroid, interdigitated
-row with dummies in its own n-well, every other row of amp_core is
-interdigitated and mirrored about one axis, and the Miller capacitors and
-nulling resistors sit symmetric about it. The drawn leaves have the following
-areas (sign-off run of signoff/amplifier.toml).
+DRC with no violation and matches its schematic in netgen in the
+configuration of its block (signoff/amplifier.toml, mdac.toml, sub_adc.toml
+and timer.toml). The leaves are drawn with the following matching.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Leaf
+     - Matching
+   * - amp_core
+     - common-centroid, interdigitated input pair with dummies in its own
+       n-well; every other row interdigitated and mirrored about one axis;
+       Miller capacitors and nulling resistors symmetric about it
+   * - boost_bias, cmfb
+     - halves mirrored about one axis; CMFB capacitors symmetric
+   * - mdac_array
+     - the eight halves of each side common-centroid about the array
+       centre, inside a ring of dummy halves; top plates on their own metal,
+       never beside a bottom plate of the other side; summing nodes and
+       outputs carried to the amplifier edge with vss between them and every
+       clock line
+   * - comparator
+     - input pair, diode loads and cross-coupled loads interdigitated with
+       dummies; halves mirrored
+   * - ladder
+     - 16 units in one row with a dummy at each end
+   * - delay_cell
+     - trim capacitors from one 1.3 um MIM unit, binary by count, each group
+       with its own switch
+   * - phase_detector
+     - arbiter halves mirrored
+   * - bootswitch, tgate
+     - none beyond the kit's rules; the bootswitch devices sit in an
+       isolated p-well inside a deep n-well
+
+The drawn leaves have the following areas (sign-off runs of the four drawn
+configurations).
 
 .. include:: tables/areas.rst
 
-.. image:: amplifier_layout.png
-   :alt: Drawn amplifier leaves amp_core, boost_bias and cmfb
+.. image:: leaves_layout.png
+   :alt: Drawn leaves of the stage
+
+A floorplan script, layout/floorplan.tcl, places the drawn leaves without
+wiring them: the amplifier under the edge of mdac_array that carries the
+summing nodes and outputs, the MDAC bootswitches over the array, the sub-ADC
+to its east and the timer to its west. The wire loads of the nets between
+leaves at the SPICE levels are the half-perimeter of each net's pins in it
+times the kit's capacitance per length of the net's metal, and the corridor's
+couplings from the summing nodes to the outputs are estimated at the MDAC
+level (doc/notes.rst 11.4).
+
+.. image:: floorplan.png
+   :alt: Floorplan of the drawn leaves, unwired
 
 11 Model
 --------
@@ -342,8 +384,8 @@ takes every parameter from runs at that corner, as follows.
    * - Feedback factor
      - feedback, with the amplifier's input on the summing nodes
    * - Slew rate of each state
-     - the stage without its timer, boost held for the whole phase and for
-       none of it, steepest 0.5 ns of the residue
+     - openloop, a 0.4 V differential input step up and down, steepest
+       0.5 ns of the output within 0.5 V of balance, the lesser direction
    * - Start delay, reference, phase length
      - the stage without its timer at the target width
    * - Sampling capacitance
@@ -357,7 +399,7 @@ takes every parameter from runs at that corner, as follows.
    * - Capacitor mismatch
      - the kit's MIM coefficient sw_mm_cmim over the drawn side
    * - Drawn gain and DAC weights
-     - the MIM sizes of spice/mdac.spice
+     - the MIM sizes of the leaf mdac_array
 
 The bench compares the full-scale step of the model with the transistors at
 the end of the phase and on the time to 0.15% FS, and at ss_hot, where the

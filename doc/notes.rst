@@ -730,15 +730,11 @@ and its fix, in the order it was met.
 10.3 Three core runs of the model bench in one
    The model bench ran the stage without its timer three times, ten
    periods each, for the slew-state rate, the settle-state rate and the
-   step at the target width. benches/core_step.sp now converts +FS with the
-   boost held through phi2, +FS with no boost, then -FS and +FS at the set
-   width, in five periods with the common-mode servo, and prints which
-   period holds each state. The model bench at tt took 136 CPU seconds and
-   gave the same slew rates (236.5 and 236.0 V/us), 0.00068% FS agreement
-   and 5.42% trajectory agreement, against 0.0006% FS and 5.3% before. The
-   mismatch deck converts in periods 1 and 2 instead of 8 and 9, which
-   halves its run (three samples at tt: 102 against 247 CPU seconds, the
-   same residue offsets).
+   step at the target width. With the common-mode servo one run converts
+   -FS and +FS in periods 1 and 2, and the slew rates come from the
+   openloop bench (11.13). The mismatch deck converts in the same periods
+   instead of 8 and 9, which halves its run (three samples at tt: 102
+   against 247 CPU seconds, the same residue offsets).
 
 10.4 Maximum step of the calibration decks
    The calibration decks bounded the step to 0.2 ns, which held every run
@@ -879,3 +875,20 @@ and its fix, in the order it was met.
    samples at tt. A held output now dips by 0.10 to 0.23 V when the losing
    latch node rises at the next decision, far from its logic threshold
    (a single-comparator deck by hand, 10 mV input).
+
+11.13 Switching edge taken for the slew rate
+   The first fresh-clone run with every leaf drawn missed the trajectory
+   row at ss_cold (10.58% against 10%). The model took each state's slew
+   rate as the steepest 0.5 ns of the residue in a conversion of the
+   stage, and that slope lay 0.25 to 1 ns after phi2 rose at every corner,
+   on the edge of the DAC and flip switches, not on the amplifier: the
+   slew and settle states read the same (244.5 V/us both at tt), and the
+   residue afterwards rose at 110 to 170 V/us in a plain exponential
+   settling. With the slower edge of the drawn switches, the slew-state
+   figure at ss_cold (157 V/us) fell below the settle state's (183 V/us)
+   and throttled the model, which then settled in 14.07 ns against
+   12.72 and 13.15 ns. The openloop bench now steps the input of the
+   amplifier by 0.4 V differential, which steers the pair fully, and the
+   model takes the steepest 0.5 ns of the output within 0.5 V of balance,
+   the lesser of both directions: 272 V/us in the settle state and 340
+   V/us in the slew state at tt (openloop at tt, extracted).

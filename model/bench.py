@@ -34,14 +34,28 @@ MIM_MISMATCH = re.compile(r"^\+?\s*sw_mm_cmim\s*=\s*([-+0-9.eE]+)", re.MULTILINE
 # transistor measurements
 # --------------------------------------------------------------------------
 
-def largest_slope(table, start, stop):
-    """Largest differential output slope (V/s) between two times, over 0.5 ns spans."""
-    grid = np.arange(start, stop, 0.05e-9)
-    if len(grid) < 12:
-        raise residue.MeasurementError("slew window too short")
-    values = np.interp(grid, table["time"], table["vres"])
+def step_slew(path, window_v=0.5, after_s=2e-9):
+    """Steepest 0.5 ns of the open-loop output after an input step, while it is within window_v of balance."""
+    path = Path(path)
+    if not path.is_file():
+        raise residue.MeasurementError(f"{path}: no slew record")
+    lines = path.read_text().split("\n")
+    if lines[0].split() != ["time", "vo"]:
+        raise residue.MeasurementError(f"{path}: columns {lines[0].split()}, time and vo expected")
+    try:
+        data = np.loadtxt(lines[1:], ndmin=2)
+    except ValueError:
+        raise residue.MeasurementError(f"{path}: unparsed line") from None
+    if data.shape[0] < 2 or data.shape[1] != 2 or not np.all(np.isfinite(data)):
+        raise residue.MeasurementError(f"{path}: no usable waveform")
+    time, output = data[:, 0], data[:, 1]
+    grid = np.arange(after_s, time[-1], 0.05e-9)
+    values = np.interp(grid, time, output)
     slopes = (values[10:] - values[:-10]) / (grid[10:] - grid[:-10])
-    return float(np.max(np.abs(slopes)))
+    inside = np.abs(values[10:] + values[:-10]) / 2 < window_v
+    if np.count_nonzero(inside) < 2 or np.max(np.abs(values)) < window_v:
+        raise residue.MeasurementError(f"{path}: the output never crosses the {window_v} V window")
+    return float(np.max(np.abs(slopes[inside])))
 
 
 def start_delay(folder, period_start, threshold):
@@ -54,22 +68,6 @@ def start_delay(folder, period_start, threshold):
     if len(crossing) == 0:
         raise residue.MeasurementError("inner phi2 never rises in the judged period")
     return float(time[crossing[0]] - edge)
-
-
-def read_states(log_path):
-    """Periods of the slew-state and settle-state conversions, from the deck's states line."""
-    found = [line for line in Path(log_path).read_text(errors="replace").splitlines() if line.startswith("states ")]
-    if len(found) != 1:
-        raise residue.MeasurementError(f"{log_path}: {len(found)} states lines, one expected")
-    states = {}
-    for item in found[0].split()[1:]:
-        key, separator, value = item.partition("=")
-        if not separator or not value.isdigit():
-            raise residue.MeasurementError(f"{log_path}: garbled states item {item}")
-        states[key] = int(value)
-    if sorted(states) != ["settle", "slew"]:
-        raise residue.MeasurementError(f"{log_path}: states {sorted(states)}, slew and settle expected")
-    return states
 
 
 def rms(values):
@@ -121,11 +119,10 @@ class Corner:
         return decks.run_deck(self.folder / folder, self.deck(name, seed, **params))
 
     def core(self, folder, width_s):
-        """Stage without its timer: a conversion in each boost state, then -FS and +FS at the width."""
+        """Stage without its timer, boost driven from the bench, -FS then +FS."""
         self.run(folder, "core_step.sp", width=f"{width_s * 1e9:.6g}n", hsm_level=1)
         where = self.folder / folder
-        log = where / "run.log"
-        return where, residue.read_plan(log), read_states(log), residue.read_table(where / "stage.dat")
+        return where, residue.read_plan(where / "run.log"), residue.read_table(where / "stage.dat")
 
     def comparator_offsets(self, seed):
         found = amp_figures.figures(self.run(f"offset_{seed}", "offset.sp", seed),
@@ -175,12 +172,11 @@ def parameters(corner, width_s, with_sndr):
     beta = amp_figures.feedback_figures(done["feedback"])["feedback_factor"]
     noise = amp_figures.noise_figures(done["noise"])
 
-    where, plan, states, table = done["core"]
-    slews = {}
-    for name in ("slew", "settle"):
-        start = states[name] * plan["period"] + plan["rise"]
-        slews[name] = largest_slope(table, start, start + 20e-9)
+    # the lesser of the rising and falling output, boost low (settle) and high (slew)
+    slews = {name: min(step_slew(corner.folder / "openloop" / f"slew_{boost}_{sign}.dat") for sign in (1, -1))
+             for name, boost in (("settle", 0), ("slew", 1))}
 
+    where, plan, table = done["core"]
     supply = float(np.median(table["vsupply"]))
     delay = start_delay(where, plan["last"] * plan["period"], supply / 2)
     vref = float(np.median(table["vref"]))

@@ -14,27 +14,43 @@ import residue  # noqa: E402
 import tavboost_model as model  # noqa: E402
 
 
-@pytest.mark.parametrize("slope", [40e6, -40e6, 80e6])
-def test_largest_slope_of_a_ramp(slope):
-    time = np.arange(0, 60e-9, 0.1e-9)
-    vres = np.clip(slope * (time - 10e-9), -0.8, 0.8)
-    vres[time < 10e-9] = 0
-    found = bench.largest_slope({"time": time, "vres": vres}, 5e-9, 30e-9)
-    assert found == pytest.approx(abs(slope), rel=0.01)
+def write_step(path, slope, limit=1.7, start=2.5e-9, columns="time vo"):
+    time = np.arange(0, 10e-9, 0.02e-9)
+    output = np.clip(slope * (time - start), -limit, limit)
+    output[time < start] = 0
+    np.savetxt(path, np.column_stack([time, output]), header=columns, comments="")
+    return path
 
 
-def test_largest_slope_picks_the_steeper_part_in_both_orders():
-    time = np.arange(0, 60e-9, 0.05e-9)
-    first = np.interp(time, [0, 10e-9, 20e-9, 30e-9], [0, 0.2, 0.6, 0.6])
-    second = np.interp(time, [0, 10e-9, 20e-9, 30e-9], [0, 0.4, 0.6, 0.6])
-    assert bench.largest_slope({"time": time, "vres": first}, 0, 40e-9) == pytest.approx(40e6, rel=0.01)
-    assert bench.largest_slope({"time": time, "vres": second}, 0, 40e-9) == pytest.approx(40e6, rel=0.01)
+@pytest.mark.parametrize("slope", [300e6, -300e6, 150e6])
+def test_step_slew_of_a_ramp(tmp_path, slope):
+    assert bench.step_slew(write_step(tmp_path / "s.dat", slope)) == pytest.approx(abs(slope), rel=0.01)
 
 
-def test_largest_slope_window_too_short():
-    time = np.arange(0, 10e-9, 0.1e-9)
+def test_step_slew_judges_only_the_window(tmp_path):
+    time = np.arange(0, 10e-9, 0.02e-9)
+    # steep inside 0.5 V of balance, steeper still beyond it
+    output = np.interp(time, [0, 2e-9, 4e-9, 4.5e-9, 10e-9], [0, 0, 0.6, 1.6, 1.6])
+    np.savetxt(tmp_path / "s.dat", np.column_stack([time, output]), header="time vo", comments="")
+    assert bench.step_slew(tmp_path / "s.dat") == pytest.approx(300e6, rel=0.02)
+
+
+@pytest.mark.parametrize("slopes", [(300e6, -200e6), (-200e6, 300e6)])
+def test_step_slew_lesser_of_both_directions(tmp_path, slopes):
+    found = [bench.step_slew(write_step(tmp_path / f"s{index}.dat", slope)) for index, slope in enumerate(slopes)]
+    assert min(found) == pytest.approx(200e6, rel=0.01)
+
+
+def test_step_slew_missing_garbled_or_flat(tmp_path):
     with pytest.raises(residue.MeasurementError):
-        bench.largest_slope({"time": time, "vres": time}, 1e-9, 1.2e-9)
+        bench.step_slew(tmp_path / "absent.dat")
+    with pytest.raises(residue.MeasurementError):
+        bench.step_slew(write_step(tmp_path / "c.dat", 300e6, columns="time v(out)"))
+    (tmp_path / "g.dat").write_text("time vo\n0 0\n1e-9 x\n")
+    with pytest.raises(residue.MeasurementError):
+        bench.step_slew(tmp_path / "g.dat")
+    with pytest.raises(residue.MeasurementError):
+        bench.step_slew(write_step(tmp_path / "f.dat", 300e6, limit=0.3))
 
 
 def write_clock(path, edge):
@@ -131,21 +147,3 @@ def test_sndr_corners_without_a_row_or_its_corners_fails(tmp_path, text):
     limits.write_text(text)
     with pytest.raises(residue.MeasurementError):
         bench.sndr_corners(limits)
-
-
-def test_states_of_a_known_log(tmp_path):
-    (tmp_path / "run.log").write_text("plan period=100e-9 first=3 last=4\nstates slew=1 settle=2\n")
-    assert bench.read_states(tmp_path / "run.log") == {"slew": 1, "settle": 2}
-
-
-def test_states_keep_their_order(tmp_path):
-    (tmp_path / "run.log").write_text("states settle=1 slew=2\n")
-    assert bench.read_states(tmp_path / "run.log") == {"slew": 2, "settle": 1}
-
-
-@pytest.mark.parametrize("text", ["no states here\n", "states slew=1\n", "states slew=a settle=2\n",
-                                  "states slew=1 settle=2\nstates slew=1 settle=2\n", "states slew settle=2\n"])
-def test_states_missing_or_garbled(tmp_path, text):
-    (tmp_path / "run.log").write_text(text)
-    with pytest.raises(residue.MeasurementError):
-        bench.read_states(tmp_path / "run.log")
