@@ -80,17 +80,17 @@ let lo        = threshold - 0.064
 let hi        = threshold + 0.064
 let mid       = threshold
 let up        = vector(6)
+let mid6      = vector(6)
+let up6       = vector(6)
 let mid7      = vector(6)
 let up7       = vector(6)
-let mid8      = vector(6)
-let up8       = vector(6)
 let again     = vector(6)
 let pass      = 0
 
 * --------------------------------------------------------------------------
-* eight decisions a comparator
+* seven decisions a comparator, to 1 mV
 * --------------------------------------------------------------------------
-repeat 8
+repeat 7
   setplot const
   let pass = pass + 1
   let mid = (lo + hi)/2
@@ -124,13 +124,13 @@ repeat 8
   setplot const
   let hi = up*mid + (1 - up)*hi
   let lo = up*lo + (1 - up)*mid
+  if pass = 6
+    let mid6 = mid
+    let up6  = up
+  end
   if pass = 7
     let mid7 = mid
     let up7  = up
-  end
-  if pass = 8
-    let mid8 = mid
-    let up8  = up
   end
 end
 
@@ -155,17 +155,17 @@ echo "offset_max_mv = $&worst"
 * --------------------------------------------------------------------------
 * repeat the last two decisions after a reset
 * --------------------------------------------------------------------------
-* The reset re-expands the circuit; the two runs then repeat the seventh
-* and eighth runs exactly. A redrawn sample shows as changed decisions this
+* The reset re-expands the circuit; the two runs then repeat the sixth
+* and seventh runs exactly. A redrawn sample shows as changed decisions this
 * close to the trip points.
 reset
 let changes = 0
-foreach which 7 8
+foreach which 6 7
   setplot const
-  if $which = 7
-    let mid = mid7
+  if $which = 6
+    let mid = mid6
   else
-    let mid = mid8
+    let mid = mid7
   end
   let p1 = 0.9 + mid[0]/2
   let p2 = 0.9 + mid[1]/2
@@ -191,10 +191,10 @@ foreach which 7 8
   let const.again[5] = vecmax(v(t6)*(time gt 619.5n)*(time lt 620.5n)) gt half
   destroy $curplot
   setplot const
-  if $which = 7
-    let changes = changes + 6*mean(abs(again - up7))
+  if $which = 6
+    let changes = changes + 6*mean(abs(again - up6))
   else
-    let changes = changes + 6*mean(abs(again - up8))
+    let changes = changes + 6*mean(abs(again - up7))
   end
 end
 echo "repeat_changes = $&changes"
