@@ -5,9 +5,9 @@
 # with metal3 tracks between them. The trim capacitors are 31 units of one
 # 1.3 um MIM on a grid of four rows over the nmos row: 16, 8 and 4 units in
 # whole columns, 2 and 1 in the top rows of their own columns. Each trim
-# switch lies under its group. Top plates (x) join on metal4 below the grid,
-# and bottom plates join per group above it. The fixed capacitor stands
-# right of the grid.
+# switch is one finger of its group's whole width, turned on its side under
+# the group. Top plates (x) join on metal4 below the grid, and bottom plates
+# join per group above it. The fixed capacitor stands right of the grid.
 
 # Magic exits 0 on a script error, so an old GDS must not survive a failed run.
 file delete -force delay_cell.gds
@@ -61,6 +61,13 @@ proc stack {x y} {
 proc place {cell x y} {
     box values 0 0 0 0
     getcell $cell child 0 0 parent [ongrid $x]um [ongrid $y]um
+}
+
+# A quarter turn clockwise maps the generator's right edge to the bottom and
+# its left edge to the top.
+proc placeturned {cell x y} {
+    box values 0 0 0 0
+    getcell $cell 90 child 0 0 parent [ongrid $x]um [ongrid $y]um
 }
 
 # A pin joins its net's track: a metal2 pin climbs on metal2, a metal4 pin
@@ -143,44 +150,42 @@ proc span {l nf} {
 # -----------------------------------------------------------------------------
 # Trim switch
 # -----------------------------------------------------------------------------
-# nf fingers of 0.42 um at minimum length, as the kit draws them: gate
-# contacts alternate below and above the channel, so both rows of pads are
-# strapped and joined left of the ring, where the trim input is labelled.
-# Sources drop on metal2 to the ring's rail strap, drains rise on metal2 to
-# a bar above the ring.
+# One finger of width w at minimum length, turned so that the channel runs
+# along the row. The ring's strap lies on the vss rail, the source strip
+# below the gate is filled down to it, and the drain strip above is lifted
+# on metal2. The trim input leaves the gate contact on metal1 past the ring's
+# left side, where it is labelled. Returns the drain's y. One finger for the
+# whole group keeps the drain junction, and so the off-state residue on the
+# bottom plates, in the ratio of the group's units.
+#
+# With one gate contact the generator centres the ring, not the channel, so
+# the cell is placed 0.155 um left of the channel's centre.
 
-proc trimswitch {nf x trim} {
+proc trimswitch {w x trim} {
     global yn
-    set pitch [expr {$nf == 1 ? 0.44 : 0.48}]
-    set half  [expr {$nf == 1 ? 0.79 : $nf * 0.24 + 0.57}]
-    set yc [expr {$yn + 0.995}]
-    place [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 w 0.42 l 0.15 nf $nf guard 1 topc 1 botc 1 viagb 100] $x $yc
+    set half [expr {$w / 2.0}]
+    set yc [expr {$yn + 0.79}]
+    placeturned [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 w $w l 0.15 nf 1 guard 1 topc 0 botc 1 viagr 100] [expr {$x - 0.155}] $yc
 
-    # gate pads, bottom on even fingers and top on odd ones
-    set xleft [expr {$x - $half - 0.35}]
-    foreach side {-1 1} {
-        set yg [expr {$yc + $side * 0.485}]
-        rect metal1 $xleft [expr {$yg - 0.115}] [expr {$x + ($nf - 1) * $pitch / 2.0}] [expr {$yg + 0.115}]
-    }
-    rect metal1 [expr {$xleft - 0.115}] [expr {$yc - 0.6}] [expr {$xleft + 0.115}] [expr {$yc + 0.6}]
-    pinlabel $trim metal1 $xleft $yc
+    # source to the rail
+    rect metal1 [expr {$x - $half}] $yn [expr {$x + $half}] [expr {$yc - 0.22}]
 
-    # strips
-    set ybar [expr {$yc + 0.995 + 0.35}]
-    set drains {}
-    for {set i 0} {$i <= $nf} {incr i} {
-        set xs [expr {$x + ($i - $nf / 2.0) * $pitch}]
-        via1 $xs $yc
-        if {$i % 2 == 0} {
-            rect metal2 [expr {$xs - 0.13}] [expr {$yc - 0.995}] [expr {$xs + 0.13}] $yc
-            via1 $xs [expr {$yc - 0.995}]
-        } else {
-            rect metal2 [expr {$xs - 0.13}] $yc [expr {$xs + 0.13}] $ybar
-            lappend drains $xs
-        }
+    # drain vias and bar
+    set yd [expr {$yc + 0.22}]
+    rect metal1 [expr {$x - $half}] [expr {$yd - 0.16}] [expr {$x + $half}] [expr {$yd + 0.16}]
+    set count [expr {int(($w - 0.4) / 0.6) + 1}]
+    set first [expr {$x - ($count - 1) * 0.3}]
+    for {set i 0} {$i < $count} {incr i} {
+        via1 [expr {$first + $i * 0.6}] $yd
     }
-    rect metal2 [expr {[lindex $drains 0] - 0.13}] [expr {$ybar - 0.13}] [expr {[lindex $drains end] + 0.13}] [expr {$ybar + 0.13}]
-    return [list $drains $ybar]
+    rect metal2 [expr {$first - 0.13}] [expr {$yd - 0.16}] [expr {2 * $x - $first + 0.13}] [expr {$yd + 0.16}]
+
+    # trim input
+    set xlead [expr {$x - $half - 1.25}]
+    rect metal1 $xlead [expr {$yc - 0.115}] [expr {$x - $half - 0.16}] [expr {$yc + 0.115}]
+    pinlabel $trim metal1 [expr {$xlead + 0.1}] $yc
+
+    return $yd
 }
 
 proc pinlabel {net layer x y} {
@@ -291,12 +296,11 @@ set switches {
     {b0 trim0 1}
 }
 foreach entry $switches group $groups {
-    lassign $entry net trim nf
+    lassign $entry net trim units
     lassign $group - col ncol
-    set x [expr {([column $col] + [column [expr {$col + $ncol - 1}]]) / 2.0}]
-    lassign [trimswitch $nf $x $trim] drains ybar
-    set xd [lindex $drains [expr {[llength $drains] / 2}]]
-    pin $net $xd $ybar metal2
+    set xd [expr {([column $col] + [column [expr {$col + $ncol - 1}]]) / 2.0}]
+    set yd [trimswitch [expr {$units * 0.42}] $xd $trim]
+    pin $net $xd $yd metal2
 
     # the bar's climb at the bottom plate strip nearest the switch
     set best [expr {[column $col] + 1.32}]

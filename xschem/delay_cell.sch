@@ -15,12 +15,12 @@ C {ipin.sym} -560 -240 0 0 {name=p7 lab=trim3}
 C {ipin.sym} -560 -200 0 0 {name=p8 lab=trim2}
 C {ipin.sym} -560 -160 0 0 {name=p9 lab=trim1}
 C {ipin.sym} -560 -120 0 0 {name=p10 lab=trim0}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -420 0 0 {name=M1 L=1 W=15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -420 0 0 {name=M1 L=1 W=15 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -450 0 0 {name=l1 lab=vdd}
 C {lab_pin.sym} -20 -420 0 0 {name=l2 lab=vbp}
 C {lab_pin.sym} 20 -390 0 0 {name=l3 lab=p}
 C {lab_pin.sym} 20 -420 0 0 {name=l4 lab=vdd}
-T {starve source, mirrors vbp, L=1 as the bias diode; W=15 sets about 19 uA and keeps mismatch under 2%} 40 -440 0 0 0.2 0.2 {}
+T {starve source, mirrors vbp, L=1 as the bias diode; three fingers of 5 um, as drawn, set about 20 uA and keep mismatch under 2%} 40 -440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -300 0 0 {name=M2 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -330 0 0 {name=l5 lab=p}
 C {lab_pin.sym} -20 -300 0 0 {name=l6 lab=in}
