@@ -892,3 +892,19 @@ and its fix, in the order it was met.
    model takes the steepest 0.5 ns of the output within 0.5 V of balance,
    the lesser of both directions: 272 V/us in the settle state and 340
    V/us in the slew state at tt (openloop at tt, extracted).
+
+11.14 Delay cell drawn for simulation
+   Each of the 31 trim switch fingers of the first drawing was its own
+   transistor in the extraction, so the cell held 70 devices against 16 in
+   its schematic and the calibration bench ran in 86 CPU seconds at tt
+   against 43 s on the schematic. Each group's switch is now one
+   transistor of the group's width, which LVS merges as before, and its
+   drain area is exactly binary, where the shared strips had given the
+   16-unit group only 9.1 times the unit's drain. The cell holds 44
+   devices and the bench ran in 47 s (calib at tt and ss_cold, drawn
+   timer). The starve source stays three fingers of 5 um: drawn as one
+   15 um finger it carried 18.2 uA instead of 20.5 uA at tt, because the
+   kit model bins by finger width, and at ss_cold the chain was then late
+   even at code 0 (range flag 1). The schematic now gives the three
+   fingers too. At ss_cold the trim range therefore keeps less than 12%
+   of starve current in hand at its bottom end with the drawn x node.
