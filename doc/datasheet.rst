@@ -45,10 +45,14 @@ phi2 after reset and then tracks it. The stage is shown below.
 Every figure below names the run that made it and whether it comes from the
 model, the schematic or an extracted layout, and the run is named under each
 table and beside each plot. The sign-off figures come from the fresh-clone CI
-run of commit CIRUN, which ended SIGNOFF PASS on all five configurations. In
-it every leaf and the kit's standard cells were simulated from their Magic
-extraction, capacitance only, and the nets between leaves carried wire loads
-estimated from the floorplan. Such figures read "extracted".
+run of commit 5e9d556, which ended SIGNOFF PASS on signoff/tavboost.toml and
+signoff/amplifier.toml, the two configurations of that commit. In that run the
+three amplifier leaves (amp_core, boost_bias, cmfb) were simulated from their
+Magic extraction, capacitance only, the other leaves from their schematics
+with estimated wire loads, and the kit's standard cells from the kit's
+netlists. Such figures read "extracted amplifier". The leaves drawn since (mdac_array, bootswitch,
+tgate, comparator, ladder, delay_cell, phase_detector) are not yet in these
+figures.
 
 2 Pins
 ------
@@ -149,8 +153,8 @@ applies. Sources reach the stage through the impedances given.
 The table below gives every row of the specification and the project's own
 rows. Min and Max are taken over the four corners, or over the mismatch
 samples at tt, and Typ is the tt corner or the median of the samples. Model
-rows take their parameters from block runs on the extracted leaves at the
-same corner.
+rows take their parameters from block runs with the extracted amplifier at
+the same corner.
 
 .. include:: tables/characteristics.rst
 
@@ -200,7 +204,7 @@ from the same condition, and it is 0 in reset and during the search. A pulse
 flagged this way is off its target by more than the trim can correct.
 
 The calibration trace at tt is shown below (calib bench, the fresh-clone CI run
-of commit CIRUN, extracted).
+of commit 5e9d556, schematic timer).
 
 .. image:: calibration.png
    :alt: Boost width per period after reset release, calib bench at tt
@@ -210,19 +214,27 @@ of commit CIRUN, extracted).
 
 The boost shortens the settling of the full-scale step. The table gives the
 time to 0.15% FS with the boost on and with hsm low (equal nominal bias) at
-every corner. The tt figure comes from the sign-off run and the other corners
-from make datasheet-runs, both extracted.
+every corner. The tt figure comes from the fresh-clone CI run of commit
+5e9d556 and the ss_hot and ss_cold figures from make datasheet-runs of commit
+ee93792, all on the extracted amplifier. The ff_cold figure comes from the
+speedup bench at ff_cold at commit 0a41dff, with every leaf extracted.
 
 .. include:: tables/speedup.rst
 
-At ss_cold the boost gains nothing. The residue reaches the band early, but
-after the pulse ends the output common mode dips as the first stage returns
-to nominal, and the residue comes back to the band edge for about 2 ns
-(doc/notes.rst, 5.5 and 9.8).
+At ss_cold the boost lengthens the time to 0.15% FS. The residue reaches the
+band early, but after the pulse ends the output common mode dips as the first
+stage returns to nominal, and the residue comes back to the band edge for
+about 2 ns (doc/notes.rst, 5.5 and 9.8). At ff_cold the boost gains with no
+margin. The -FS residue swings to 2.2 mV beyond its ideal 10.4 ns after phi2
+rises, and the bump after the pulse lifts the +FS residue to 2.0 mV at
+14.7 ns, so both stay inside the 2.4 mV band by less than 0.4 mV. With a
+looser truncation tolerance of the simulator the first swing leaves the band
+and the boost settles 5% later (doc/notes.rst, 9.8).
 
 The settling of the full-scale step with and without the boost at tt and ss_hot
 is shown below (speedup bench, tt from the fresh-clone CI run of commit
-CIRUN, ss_hot from make datasheet-runs of commit CIRUN, extracted).
+5e9d556, ss_hot from make datasheet-runs of commit ee93792, extracted
+amplifier).
 
 .. image:: settling.png
    :alt: Residue error against time with and without boost, tt and ss_hot
@@ -236,7 +248,8 @@ calibrated width is a quarter of the amplify phase.
    :alt: Settling time against boost width at tt
 
 The loop gain of the amplifier in its MDAC network at tt in both boost states
-is shown below (loop bench, the fresh-clone CI run of commit CIRUN, extracted).
+is shown below (loop bench, the fresh-clone CI run of commit 5e9d556, extracted
+amplifier).
 
 .. image:: loop_gain.png
    :alt: Loop gain magnitude and phase, slew and settle states, tt
@@ -249,7 +262,7 @@ bench. The crossover and the margins lie far above it.
 -------
 
 The noise figures are .noise estimates of the amplifier in its closed amplify
-network (noise bench, 1 kHz to 10 GHz, extracted), because ngspice
+network (noise bench, 1 kHz to 10 GHz, extracted amplifier), because ngspice
 has no periodic noise analysis. The amplifier noise is referred to the stage
 input by the drawn gain of 4. kT/C is 2kT/Cs of the sampling capacitance at
 the corner, and the sampled total adds the settle state's amplifier noise,
@@ -267,10 +280,10 @@ The SNDR row at ss_hot holds with this noise.
 ------------------------
 
 The comparator trip offsets come from the offset bench (20 mismatch samples
-at tt, six comparators each) and the residue offsets from the mismatch bench
-(10 samples at tt), both extracted in the fresh-clone CI run of commit CIRUN.
-The residue offset is
-the amplifier offset divided by the feedback factor. It is common to every
+at tt, six comparators each, schematic) and the residue offsets from the
+mismatch bench (10 samples at tt, extracted amplifier), both in the
+fresh-clone CI run of commit 5e9d556. The residue offset is the amplifier
+offset divided by the feedback factor. It is common to every
 code, so the redundancy carries it as a converter offset as long as it stays
 within 240 mV.
 
@@ -292,9 +305,10 @@ amplifier noise, so the figures are static.
 
 The table gives the power of each block at every corner. The amplifier runs in
 the settle state except during the boost pulse, 11.25% of the period, so its
-average is weighted that way (openloop operating points, extracted).
-The sub-ADC figure includes the ladder current from its references (offset
-bench), and the timer figure is its supply current after lock (calib bench).
+average is weighted that way (openloop operating points, extracted
+amplifier). The sub-ADC figure includes the ladder current from its
+references (offset bench, schematic), and the timer figure is its supply
+current after lock (calib bench, schematic).
 The remainder of the stage's figure is the clock and switch drivers and the
 reference currents of the DAC.
 
@@ -341,10 +355,14 @@ and timer.toml). The leaves are drawn with the following matching.
      - none beyond the kit's rules; the bootswitch devices sit in an
        isolated p-well inside a deep n-well
 
-The drawn leaves have the following areas (sign-off runs of the four drawn
-configurations).
+The table gives the areas of the three amplifier leaves, the only leaves
+drawn at commit 5e9d556 (signoff/amplifier.toml in the fresh-clone CI run of
+that commit). The leaves drawn since have no area in a recorded run yet.
 
 .. include:: tables/areas.rst
+
+Every drawn leaf is shown below (make layout-plot at commit 0a41dff, framed
+by doc/plots.py).
 
 .. image:: leaves_layout.png
    :alt: Drawn leaves of the stage
@@ -356,7 +374,7 @@ to its east and the timer to its west. The wire loads of the nets between
 leaves at the SPICE levels are the half-perimeter of each net's pins in it
 times the kit's capacitance per length of the net's metal, and the corridor's
 couplings from the summing nodes to the outputs are estimated at the MDAC
-level (doc/notes.rst 11.4).
+level (doc/notes.rst 11.4). The floorplan is shown below (same run).
 
 .. image:: floorplan.png
    :alt: Floorplan of the drawn leaves, unwired
@@ -404,8 +422,12 @@ takes every parameter from runs at that corner, as follows.
 The bench compares the full-scale step of the model with the transistors at
 the end of the phase and on the time to 0.15% FS, and at ss_hot, where the
 specification judges it, converts a 998.5 kHz sine through an ideal 8-bit back
-end for the SNDR. The parameters and the agreement at each corner are as
-follows.
+end for the SNDR. The parameters and the agreement at each corner are given
+below, from the fresh-clone CI run of commit 5e9d556. In that run the slew
+rate of each state came from the stage without its timer, with the boost held
+for the whole phase and for none of it, as the steepest 0.5 ns of the
+residue, and the drawn gain and DAC weights from the MIM sizes of
+spice/mdac.spice.
 
 .. include:: tables/model.rst
 

@@ -592,7 +592,7 @@ and its fix, in the order it was met.
    supply current at once from the source's own current.
 
 
-9.8 No speed-up at ss_cold
+9.8 No speed-up at ss_cold, no margin at ff_cold
    With the boost the residue error at ss_cold falls to 0.012% FS 14 ns
    after phi2 rises, then the bump after the pulse ends (5.5) lifts it back
    to 0.13 to 0.15% FS at 16 ns, so the time to 0.15% FS is 16.08 ns with
@@ -601,6 +601,16 @@ and its fix, in the order it was met.
    the same bump stays below 0.2% FS at 16 ns and the boost gains 11.7%
    (same runs). The row judges the speed-up at tt only. The bump is not
    fixed, so the boost gains nothing at slow and cold.
+
+   At ff_cold, with every leaf extracted, the boost gains 16.16% (9.215
+   against 10.99 ns, speedup bench at ff_cold, signoff sim at commit
+   0a41dff) with no margin. The -FS residue swings to -2.21 mV from its
+   ideal at 10.4 ns and the bump lifts the +FS residue to +2.01 mV at
+   14.7 ns, against a band of 2.4 mV. The same bench with xtrtol = 7 in a
+   copy of benches/stage_bench.spice, which loosens the truncation tolerance
+   of the logic's deck to the analog default, swung to -2.69 mV at 9.9 ns
+   and gave 11.14 against 10.56 ns, 5.4% slower. The decks keep ngspice's
+   default xtrtol.
 
 9.9 Amplifier noise budget, three attempts by sizing
    The noise bench gives 236.7 uV rms at tt and 243.4 uV rms at ss_hot
