@@ -753,6 +753,14 @@ and its fix, in the order it was met.
    1.619 to 1.627% and the run took 8001 points and 42 s against 16581
    points and 50 s.
 
+10.5 CPU time of the CI run
+   The fresh-clone CI run of commit 3b974b7, with every leaf drawn and
+   simulated from its extraction, ran .ci/run with an empty HOME under
+   /usr/bin/time in 25.5 minutes on 8 cores and used 168 CPU minutes
+   (9906 s user, 157 s system), within the 180 CPU minutes that keep a
+   2-core machine under 120 minutes. It ended SIGNOFF PASS on all five
+   configurations, with 241 pytest tests passed.
+
 11 The rest of the stage drawn
 ------------------------------
 
