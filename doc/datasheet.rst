@@ -50,9 +50,9 @@ signoff/amplifier.toml, the two configurations of that commit. In that run the
 three amplifier leaves (amp_core, boost_bias, cmfb) were simulated from their
 Magic extraction, capacitance only, the other leaves from their schematics
 with estimated wire loads, and the kit's standard cells from the kit's
-netlists. Such figures read "extracted amplifier". The leaves drawn since (mdac_array, bootswitch,
-tgate, comparator, ladder, delay_cell, phase_detector) are not yet in these
-figures.
+netlists. Such figures read "extracted amplifier". The leaves drawn since
+(mdac_array, bootswitch, tgate, comparator, ladder, delay_cell,
+phase_detector) are not yet in these figures.
 
 2 Pins
 ------
